@@ -1,0 +1,27 @@
+powerdown, supply current with enable low and the reference and stop running
+.include $ROOT/spice/select.spice
+.include $ROOT/spice/mdll_core.spice
+.include $ROOT/spice/tdc_analog.spice
+.include $ROOT/spice/tdc.spice
+.model tdc_logic_bridge_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/tdc_logic"] delay=10p
+
+vvdd vdd 0 {vdd}
+ven en 0 0
+vrst rst_n 0 0
+vref ref_source 0 pulse(0 {vdd} 5n 0.625n 0.625n 9.375n 20n)
+rref ref_source ref 50
+vstop stop_source 0 pulse(0 {vdd} 12n 0.625n 0.625n 2n 20n)
+rstop stop_source stop 50
+xtdc vdd 0 en rst_n ref stop code0 code1 code2 code3 code4 code5 valid tdc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vvdd) i(vref) i(vstop)
+tran 20p 225n
+let supply = v(vdd)
+let current = i(vvdd)
+wrdata powerdown.txt supply current
+.endc
+.end

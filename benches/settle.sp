@@ -1,0 +1,29 @@
+settle, the loop started away from its locked control voltage
+vvdd vdd 0 {vdd}
+ven en 0 {vdd}
+vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
+
+* reference through 50 ohm, stop held low
+vref ref_source 0 pulse(0 {vdd} 5n 0.625n 0.625n 9.375n 20n)
+rref ref_source ref 50
+rstop 0 stop 50
+
+xtdc vdd 0 en rst_n ref stop code0 code1 code2 code3 code4 code5 valid tdc
+
+* start in reset at the given control voltage
+.ic v(xtdc.vctrl)={vstart} v(xtdc.arb0)=0 v(xtdc.arb1)=0 v(xtdc.arb2)=0 v(xtdc.arb3)=0
++ v(xtdc.arb4)=0 v(xtdc.arb5)=0 v(xtdc.arb6)=0 v(xtdc.arb7)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(xtdc.xana.xcore.p0) v(xtdc.xana.refp) v(xtdc.vctrl)
+tran 10p 626n
+let supply = v(vdd)
+let phase0 = v(xtdc.xana.xcore.p0)
+let refp = v(xtdc.xana.refp)
+let vctrl = v(xtdc.vctrl)
+wrdata settle.txt supply phase0 refp vctrl
+.endc
+.end

@@ -1,0 +1,81 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was designed, with its cause and
+the fix that was made. Figures are from ``signoff sim`` runs of the schematic.
+
+Ring stage
+----------
+
+**The ring latched at low control current.** The cross-coupled pair that keeps the
+true and complement outputs apart first ran from VDD and VSS. Below about 10 uA of
+reference current it overpowered the starved drive and the ring stopped. The pair now
+sits on the starved rails of its own half cell, so its strength follows the control
+current.
+
+**The ring could not reach 400 MHz at ss_cold.** With standard-threshold n devices in
+the three-high stack the ring saturated at 396 MHz at ss_cold with the starving
+devices fully on. Low-threshold n devices for the data and enable positions, and wide
+enable devices, which load only the select lines, raised this to 526 MHz.
+
+**The injected edge came early.** At re-injection the ring branch of cell 1 is
+deselected while its data input still switches with the reference. Its internal node,
+charged to the starved rail, is then shared onto the output and the injected edge
+arrives 70 ps to 85 ps early at tt. Static runs show the two branches equal. Placing
+the enable devices next to the output removed the charge path but slowed the ring by
+20 % (352 MHz at ss_cold with the control at VDD), so that order was reverted. The
+step stays as a systematic offset and is listed in ``signoff/pending``.
+
+**The select edge came too late.** The select was first made with a tap gate, two NOR
+gates and an inverter after the phase 5 tap, which put the select edge only 120 ps
+ahead of the injected edge. One AOI21 gate with the tap on its fastest input and an
+inverter now make the select.
+
+**The parked ring clocked the counters after reset.** With the keepers on the starved
+rails, no stage output was held while PB and NB were off, and when enable rose with
+the reference high the settling ring clocked counter A before the launching edge. Both
+outputs of every stage are now clamped in power-down, and the counters are held clear
+until the launching reference edge (``hold``).
+
+Control and pump
+----------------
+
+**The V-to-I stage saturated.** A 38 kohm degeneration resistor with a small p diode
+left no drain headroom, and the control current stopped at 16 uA at tt, short of the
+current that the ring needs at ss_cold. The resistor is now 15 kohm.
+
+**The pump source and sink currents differed.** The two copies of the control current
+were scaled by width on one side and by length on the other, 0.42 against 0.7. Both
+are now the same share of the control current.
+
+**The PFD leaked 0.26 uA at ff_hot.** About fifty minimum devices of 0.15 um leaked in
+power-down. At 0.18 um the leakage is 16 nA with at most 27 ps of output skew.
+
+**The PFD outputs were skewed at ss_cold.** UP fell 37 ps after UPB rose, so both
+steering switches were off for that time. The pass gate on the UPB side was widened,
+which leaves 16 ps.
+
+**One input pair could not follow VCTRL.** The pump buffer must follow VCTRL from
+0.4 V to VDD minus 0.4 V at 1.62 V. N and p input pairs now work in parallel.
+
+**The bias current was 28 % high.** The first resistor of the beta multiplier was too
+short. A length of 30 um gives 5.0 uA at tt.
+
+Power-down
+----------
+
+**Power-down current was 2.5 uA at ff_hot.** Static gates of 0.15 um (tap buffers,
+arbiters, the stop tree and the reference path) leaked through short channels. They
+are now 0.18 um long, which leaves 0.12 uA. The ring cells keep 0.15 um because their
+starving devices cut the leakage path.
+
+Simulation
+----------
+
+**Trapezoidal integration stopped at a reference edge.** With d_cosim events near a
+source breakpoint, ngspice stopped with 'timestep too small'. Every run now uses gear
+integration (``[spice]`` in ``signoff/tdc.toml``).
+
+**The bench could not break the buffer loop.** The buffer's feedback input and its
+output were one net inside ``charge_pump``. The pump is now a wrapper around a private
+core with the feedback input as a port, and cp_buffer drives that port.

@@ -1,0 +1,356 @@
+package require Tcl 8.6
+package require tcltest
+namespace import tcltest::test
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+set cases [file join $here cases]
+
+proc near {a b {tolerance 1e-9}} {
+    if {[llength $a] != [llength $b]} {
+        return 0
+    }
+    foreach x $a y $b {
+        if {abs($x - $y) > $tolerance * max(1.0, abs($y))} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# read_table
+
+test read_table-1 {columns keep their names and order} -body {
+    set table [meas::read_table [file join $cases table_ok.txt]]
+    list [dict keys $table] [near [dict get $table v(a)] {0 0.9 1.8}] \
+        [near [dict get $table v(b)] {1.8 1.7 1.6}] [near [dict get $table time] {0 1e-9 2e-9}]
+} -result {{time v(a) v(b)} 1 1 1}
+
+test read_table-2 {missing file} -body {
+    meas::read_table [file join $cases no_such_table.txt]
+} -returnCodes error -match glob -result {cannot read*}
+
+test read_table-3 {garbled field} -body {
+    meas::read_table [file join $cases table_garbled.txt]
+} -returnCodes error -match glob -result {*garbled*}
+
+test read_table-4 {short row} -body {
+    meas::read_table [file join $cases table_short_row.txt]
+} -returnCodes error -match glob -result {*expected 3}
+
+test read_table-5 {header without data} -body {
+    meas::read_table [file join $cases table_header_only.txt]
+} -returnCodes error -match glob -result {*no data rows}
+
+# crossings
+
+set triangle_t {0 1 2 3 4}
+set triangle_v {0 1 0 1 0}
+
+test crossings-1 {rising edges} -body {
+    near [meas::crossings $triangle_t $triangle_v 0.25 rise] {0.25 2.25}
+} -result 1
+
+test crossings-2 {falling edges} -body {
+    near [meas::crossings $triangle_t $triangle_v 0.25 fall] {1.75 3.75}
+} -result 1
+
+test crossings-3 {both edges in time order} -body {
+    near [meas::crossings $triangle_t $triangle_v 0.25 both] {0.25 1.75 2.25 3.75}
+} -result 1
+
+test crossings-4 {unknown edge} -body {
+    meas::crossings $triangle_t $triangle_v 0.25 up
+} -returnCodes error -match glob -result {edge must be*}
+
+test crossings-5 {garbled value} -body {
+    meas::crossings $triangle_t {0 1 x 1 0} 0.25 rise
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test crossings-6 {lengths differ} -body {
+    meas::crossings $triangle_t {0 1 0} 0.25 rise
+} -returnCodes error -match glob -result {*differ in length*}
+
+# value_at
+
+test value_at-1 {interpolates} -body {
+    list [near [meas::value_at {0 1 2} {0 10 30} 1.5] 20] [near [meas::value_at {0 1 2} {0 10 30} 0.25] 2.5]
+} -result {1 1}
+
+test value_at-2 {outside the data} -body {
+    meas::value_at {0 1 2} {0 10 30} 2.5
+} -returnCodes error -match glob -result {*outside the data*}
+
+test value_at-3 {garbled time} -body {
+    meas::value_at {0 1 2} {0 10 30} 1.x
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# settle_time
+
+set step_t {0 1 2 3 4 5 6 7 8 9 10}
+
+test settle_time-1 {last excursion below the final value} -body {
+    set v {0 2 0.5 1.3 0.8 1.05 0.99 1 1 1 1}
+    list [near [meas::settle_time $step_t $v 0 0.1] 4.4] [near [meas::settle_time $step_t $v 2 0.1] 2.4]
+} -result {1 1}
+
+test settle_time-2 {last excursion above the final value} -body {
+    near [meas::settle_time $step_t {0 2 1.3 1.02 1 1 1 1 1 1 1} 0 0.1] [expr {2 + 0.2 / 0.28}]
+} -result 1
+
+test settle_time-3 {already settled at t0} -body {
+    meas::settle_time $step_t {0 2 1.3 1.02 1 1 1 1 1 1 1} 5 0.1
+} -result 0.0
+
+test settle_time-4 {never settles} -body {
+    meas::settle_time $step_t {0 0 0 0 0 0 0 0 0 0 1} 0 0.1
+} -returnCodes error -match glob -result {*does not settle*}
+
+test settle_time-5 {t0 outside the data} -body {
+    meas::settle_time $step_t {0 2 1.3 1.02 1 1 1 1 1 1 1} -1 0.1
+} -returnCodes error -match glob -result {*outside the data*}
+
+# phase_margin
+
+test phase_margin-1 {interpolates phase at the 0 dB crossing} -body {
+    near [meas::phase_margin {1 10 100 1000} {20 10 -10 -30} {-90 -100 -140 -170}] 60
+} -result 1
+
+test phase_margin-2 {unwraps a phase that passes -180 degrees} -body {
+    near [meas::phase_margin {1 10 100 1000} {20 10 -10 -30} {-90 -150 170 150}] 10
+} -result 1
+
+test phase_margin-3 {no crossing} -body {
+    meas::phase_margin {1 10 100} {20 10 5} {-90 -100 -140}
+} -returnCodes error -match glob -result {*does not fall through 0 dB}
+
+test phase_margin-4 {negative frequency} -body {
+    meas::phase_margin {-1 10 100} {20 10 -5} {-90 -100 -140}
+} -returnCodes error -match glob -result {*positive*}
+
+# bits_to_code
+
+test bits_to_code-1 {most significant bit first} -body {
+    list [meas::bits_to_code {1.8 0 0 1.8 1.8 0} 1.8] [meas::bits_to_code {0 1.8 1.8 0 0 1.8} 1.8] \
+        [meas::bits_to_code {1.0 0.7} 1.8]
+} -result {38 25 2}
+
+test bits_to_code-2 {undecided bit} -body {
+    meas::bits_to_code {1.8 0.95 0} 1.8
+} -returnCodes error -match glob -result {undecided*}
+
+test bits_to_code-3 {garbled bit} -body {
+    meas::bits_to_code {1.8 high 0} 1.8
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# re-injection steps
+
+set periods {2.4 2.5 2.6 2.5 2.4 2.6 2.5 2.6 2.5 2.5 2.5 2.5 2.5 2.5 2.2 2.4 2.5}
+set rises {0}
+foreach period $periods {
+    lappend rises [expr {[lindex $rises end] + $period}]
+}
+
+test first_rise_after-1 {first rise strictly after each reference edge} -body {
+    meas::first_rise_after $rises {-1 17.5 19.0 38}
+} -result {0 8 8 16}
+
+test first_rise_after-2 {no rise after the last reference} -body {
+    meas::first_rise_after $rises {19.0 100}
+} -returnCodes error -match glob -result {no rise after*}
+
+test reinjection_steps-1 {late and early re-injections} -body {
+    near [meas::reinjection_steps $rises {8 16}] [list 0.1 [expr {2.4 - 17.2 / 7}]]
+} -result 1
+
+test reinjection_steps-2 {index without a full frame before it} -body {
+    meas::reinjection_steps $rises {7}
+} -returnCodes error -match glob -result {*needs 8 earlier rises*}
+
+test reinjection_steps-3 {rise times out of order} -body {
+    meas::reinjection_steps {0 1 2 3 4 5 6 7 9 8} {8}
+} -returnCodes error -match glob -result {*must increase*}
+
+test reinjection_steps-4 {garbled index} -body {
+    meas::reinjection_steps $rises {8.5}
+} -returnCodes error -match glob -result {*not an integer*}
+
+# settle_cycles and sign_changes
+
+test settle_cycles-1 {leading steps outside the limit} -body {
+    list [meas::settle_cycles {0.5 -0.3 0.05 -0.2 0.01 -0.02} 0.1] [meas::settle_cycles {0.05 -0.02} 0.1] \
+        [meas::settle_cycles {-0.5 0.05 0.02} 0.1]
+} -result {4 0 1}
+
+test settle_cycles-2 {last step outside the limit} -body {
+    meas::settle_cycles {0.05 -0.2} 0.1
+} -returnCodes error -match glob -result {last step*}
+
+test settle_cycles-3 {garbled step} -body {
+    meas::settle_cycles {0.05 - 0.02} 0.1
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test sign_changes-1 {zeros are skipped} -body {
+    list [meas::sign_changes {1 -1 0 -2 3 0 0 4 -5}] [meas::sign_changes {-1 -2 0 -3}] [meas::sign_changes {0 2 0 -1}]
+} -result {3 0 1}
+
+test sign_changes-2 {empty list} -body {
+    meas::sign_changes {}
+} -returnCodes error -match glob -result {*empty*}
+
+# frame checks
+
+set starts {0 20 40 60 80}
+
+test first_good-1 {first frame after the last wrong one} -body {
+    near [list [meas::first_good $starts {5 7 7 8 9} {0 1 1 1 1} {7 7 9 8 9}] \
+        [meas::first_good $starts {7 7 9 8 9} {1 1 1 0 1} {7 7 9 8 9}] \
+        [meas::first_good $starts {7 7 9 8 9} {1 1 1 1 1} {7 7 9 8 9}]] {60 80 0}
+} -result 1
+
+test first_good-2 {last frame wrong} -body {
+    meas::first_good $starts {7 7 9 8 9} {1 1 1 1 1} {7 7 9 8 8}
+} -returnCodes error -match glob -result {the last frame*}
+
+test first_good-3 {lists of unequal length} -body {
+    meas::first_good $starts {7 7 9 8} {1 1 1 1 1} {7 7 9 8 9}
+} -returnCodes error -match glob -result {codes: 4 entries*}
+
+test count_false_valid-1 {wrong codes that are flagged valid} -body {
+    list [meas::count_false_valid $starts {5 7 7 8 9} {0 1 1 1 1} {7 7 9 8 9}] \
+        [meas::count_false_valid $starts {5 7 7 8 9} {1 1 0 1 1} {7 7 9 8 9}]
+} -result {1 1}
+
+test count_false_valid-2 {garbled valid flag} -body {
+    meas::count_false_valid $starts {5 7 7 8 9} {0 1 x 1 1} {7 7 9 8 9}
+} -returnCodes error -match glob -result {*not an integer*}
+
+# worst_abs
+
+test worst_abs-1 {largest magnitude in either order} -body {
+    list [meas::worst_abs {0.2 -0.5}] [meas::worst_abs {-0.5 0.2}] [meas::worst_abs {0.5 -0.2}] [meas::worst_abs {-0.2 0.5}]
+} -result {0.5 0.5 0.5 0.5}
+
+test worst_abs-2 {garbled value} -body {
+    meas::worst_abs {0.2 nan}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test worst_abs-3 {empty list} -body {
+    meas::worst_abs {}
+} -returnCodes error -match glob -result {*empty*}
+
+# free_period and lock_voltage
+
+test free_period-1 {mean period over the chosen rises} -body {
+    near [meas::free_period {0.1 1.0 3.0 5.0 7.0 9.5} 1 3] 2.0
+} -result 1
+
+test free_period-2 {too few rises} -body {
+    meas::free_period {0 1 2} 1 6
+} -returnCodes error -match glob -result {*need 8}
+
+test free_period-3 {rises out of order} -body {
+    meas::free_period {0 3 2 1} 0 3
+} -returnCodes error -match glob -result {*increase*}
+
+test lock_voltage-1 {linear in frequency between the two runs} -body {
+    # 200 MHz at 0.5 V and 600 MHz at 1.5 V, so 400 MHz at 1.0 V and 500 MHz at 1.25 V
+    list [near [meas::lock_voltage 0.5 5e-9 1.5 [expr {1 / 600e6}] 2.5e-9] 1.0] \
+        [near [meas::lock_voltage 0.5 5e-9 1.5 [expr {1 / 600e6}] 2e-9] 1.25]
+} -result {1 1}
+
+test lock_voltage-2 {periods given the wrong way round} -body {
+    meas::lock_voltage 0.5 [expr {1 / 600e6}] 1.5 5e-9 2.5e-9
+} -returnCodes error -match glob -result {*does not rise*}
+
+test lock_voltage-3 {garbled voltage} -body {
+    meas::lock_voltage x 5e-9 1.5 2e-9 2.5e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# average
+
+test average-1 {time-weighted mean of a step} -body {
+    # 1 for the first 2 s and 3 for the next 6 s of the window
+    list [near [meas::average {0 2 2 10} {1 1 3 3} 0 8] 2.5] \
+        [near [meas::average {0 2 2 10} {3 3 1 1} 0 8] 1.5]
+} -result {1 1}
+
+test average-2 {window outside the data} -body {
+    meas::average {0 1 2} {1 1 1} 0 5
+} -returnCodes error -match glob -result {*outside*}
+
+test average-3 {garbled value} -body {
+    meas::average {0 1 2} {1 y 1} 0 2
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# select_margins
+
+test select_margins-1 {margins to both ends of both windows} -body {
+    # ring input falls at 60, rises at 64, falls at 68; reference rises at 64.5
+    # select rises at 62.5 and falls at 66
+    near [lindex [meas::select_margins {62.5} {66} {64} {60 68} {64.5}] 0] {2.5 1.5 1.5 2.0}
+} -result 1
+
+test select_margins-2 {the late reference sets the end of the rise window, not the ring} -body {
+    near [lindex [meas::select_margins {62.5} {66} {64.5} {60 68} {64}] 0] {2.5 1.5 1.5 2.0}
+} -result 1
+
+test select_margins-3 {a select that never falls} -body {
+    meas::select_margins {62.5} {61} {64} {60 68} {64}
+} -returnCodes error -match glob -result {no select window*}
+
+# mean_spacing
+
+test mean_spacing-1 {delay from each rise of a to the next rise of b} -body {
+    list [near [meas::mean_spacing {0 10 20} {1 12 23}] 2.0] [near [meas::mean_spacing {1 12 23} {10 20 30}] 8.0]
+} -result {1 1}
+
+test mean_spacing-2 {listed rises of b are left out} -body {
+    near [meas::mean_spacing {0 10 20} {1 12 23} {23}] 1.5
+} -result 1
+
+test mean_spacing-3 {no pair} -body {
+    meas::mean_spacing {5} {1 2}
+} -returnCodes error -match glob -result {no pair*}
+
+# crossing_position
+
+test crossing_position-1 {index plus fraction between crossings} -body {
+    list [near [meas::crossing_position {0 1 2 4} 2.5] 2.25] [near [meas::crossing_position {0 1 2 4} 0.75] 0.75]
+} -result {1 1}
+
+test crossing_position-2 {time before the first crossing} -body {
+    meas::crossing_position {1 2 3} 0.5
+} -returnCodes error -match glob -result {*outside*}
+
+test crossing_position-3 {crossings out of order} -body {
+    meas::crossing_position {0 2 1 3} 2.5
+} -returnCodes error -match glob -result {*increase*}
+
+# schedule
+
+source [file join $here .. scripts schedule.tcl]
+
+test schedule-1 {stop centres sit half a step into their code} -body {
+    list [near [schedule::stop_middle 0 0] [expr {5.3125e-9 + 156.25e-12}]] \
+        [near [schedule::stop_middle 2 63] [expr {5.3125e-9 + 40e-9 + 63.5 * 312.5e-12}]]
+} -result {1 1}
+
+test schedule-2 {every code once, consecutive stops at least 5 ns apart} -body {
+    set stops [schedule::convert_stops]
+    set codes [lsort -integer [lmap stop $stops {lindex $stop 1}]]
+    set closest Inf
+    for {set i 1} {$i < 64} {incr i} {
+        set gap [expr {[schedule::stop_middle {*}[lindex $stops $i]] - [schedule::stop_middle {*}[lindex $stops [expr {$i - 1}]]]}]
+        set closest [expr {min($closest, $gap)}]
+    }
+    list [expr {$codes eq [lsort -integer [lmap k [lsearch -all [lrepeat 64 x] x] {set k}]]}] [expr {$closest >= 5e-9}]
+} -result {1 1}
+
+# summary
+
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
