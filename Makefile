@@ -12,7 +12,8 @@ logic: build/tdc_logic
 
 build/tdc_logic: $(RTL)
 	mkdir -p build
-	iverilog -g2012 -s tdc_cosim -o $@ $(RTL)
+	iverilog -g2012 -s tdc_cosim -o $@.new $(RTL)
+	mv $@.new $@
 
 stimulus: $(STIMULUS)
 

@@ -67,8 +67,8 @@ proc run {name title parameters body} {
 }
 
 # open-loop frequency at two control voltages
-set low 0.75
-set high 1.05
+set low 0.8
+set high 1.1
 foreach {label voltage} [list low $low high $high] {
     run open_$label "open loop at $voltage V" [dict create vforce $voltage] [deck_body open_loop]
     file rename -force open_loop.txt open_$label.txt

@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xtdc.xana.xcore.p0) v(vdd)
-tran 10p 36n
+tran 10p 50n
 let phase0 = v(xtdc.xana.xcore.p0)
 let supply = v(vdd)
 wrdata open_loop.txt phase0 supply

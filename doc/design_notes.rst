@@ -37,6 +37,12 @@ the reference high the settling ring clocked counter A before the launching edge
 outputs of every stage are now clamped in power-down, and the counters are held clear
 until the launching reference edge (``hold``).
 
+**The stop clock landed early among the tap crossings.** At tt the stop clock reached the
+arbiters 165 ps ahead of its place among the tap crossings, of which the arbiter's own
+aperture (the decision follows the clock by about 97 ps) took back only part. Two
+inverters ahead of the stop path's replica stages now centre the codes. Both the
+inverters and the aperture scale with gate delay over the corners.
+
 Control and pump
 ----------------
 
@@ -69,8 +75,28 @@ arbiters, the stop tree and the reference path) leaked through short channels. T
 are now 0.18 um long, which leaves 0.12 uA. The ring cells keep 0.15 um because their
 starving devices cut the leakage path.
 
+Logic
+-----
+
+**A 64-period hold-off left little room in the start-up bench.** The loop locks from a
+filter at VDD in about 400 ns at tt, so VALID is now held low for 48 reference periods
+(0.96 us), which keeps the first valid code well inside 2 us and shortens the bench.
+
 Simulation
 ----------
+
+**The Icarus shim reported a time reversal.** Near the end of the start-up run at
+ss_cold, ngspice rejected a step after the logic had already advanced, and the shim
+printed 'time reversal (2.344149e-06->2.344143e-06)'. The shim tolerates a step back of
+one Verilog tick, which was 1 ps. The logic now runs at a 10 ps precision and every
+bench that co-simulates limits the analog step to 10 ps.
+
+**d_cosim does not come back after a reset.** A deck that ran open-loop transients
+first and then reset the circuit for the closed-loop run lost its co-simulation
+('mismatched XSPICE/co-simulator input counts: 14/0') and the logic stood still. The
+lock search and the closed-loop runs are now separate ngspice processes started by
+``benches/lock_run.tcl``.
+
 
 **Trapezoidal integration stopped at a reference edge.** With d_cosim events near a
 source breakpoint, ngspice stopped with 'timestep too small'. Every run now uses gear

@@ -130,7 +130,7 @@ against the circuit as built.
      - With RST_N tied to EN, a VALID hold-off of 100 periods puts the first valid
        code past 2 us, while a first-code figure that ignores VALID still passes.
      - high
-     - The hold-off is 64 periods (1.28 us). ``first_code_ns`` is the time from EN to
+     - The hold-off is 48 periods (0.96 us). ``first_code_ns`` is the time from EN to
        the first code that is presented right with VALID high and followed only by
        right codes.
      - startup: ``first_code_ns``

@@ -1,4 +1,4 @@
-`timescale 1ps/1ps
+`timescale 1ns/10ps
 
 // d_cosim maps its bridge lists most significant bit first
 module tdc_cosim (

@@ -89,14 +89,10 @@ foreach stop [schedule::convert_stops] {
     if {$clock eq "" || $injected_ref eq ""} {
         error "no stop clock or reference edge for the stop at code $code"
     }
-    # crossing 0 is the tap of the ring's own phase 7 edge, which follows the injected reference
-    set frame_taps {}
-    foreach x $taps {
-        if {$x > $injected_ref} {
-            lappend frame_taps $x
-        }
-    }
-    set position [meas::crossing_position $frame_taps $clock]
+    # crossing 0 is the tap of the ring's own phase 7 edge, the first tap edge after the
+    # injected reference; a stop clock that comes earlier has a negative position
+    set zero [lsearch -real -bisect $taps $injected_ref]
+    set position [expr {[meas::crossing_position $taps $clock] - $zero - 1}]
     lappend offsets [expr {($position - $code - 0.5) * $schedule::lsb}]
 }
 

@@ -37,14 +37,36 @@ is SystemVerilog in `rtl/`, co-simulated in ngspice through d_cosim and Icarus.
 | REF | input | 50 MHz reference, its rising edge is time zero |
 | STOP | input | its rising edge is measured, at most one per period and 5 ns or more after the previous one |
 | CODE[5:0] | output | code of the last conversion, presented within 5 ns of the stop |
-| VALID | output | high while CODE holds a conversion of the current or previous period, low for 64 periods after reset and after a period without a stop |
+| VALID | output | high while CODE holds a conversion of the current or previous period, low for 48 periods after reset and after a period without a stop |
 
 Code k holds for a stop between k x 312.5 ps and (k + 1) x 312.5 ps after REF, both at
 their 50 % crossing at the pins.
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures (no layout is drawn yet) from `signoff run signoff/tdc.toml` on
+2026-12-21 at commit 45ac12f, with ngspice 45 on sky130A. Corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C), and the mismatch rows use five fixed
+seeds at tt. Rows that the run could not measure, or that miss their limit, are listed
+in `signoff/pending` with their best figure.
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch (5 seeds) | Source |
+|---|---|---|---|---|---|---|
+| codes at the 64 centres | 64 | 64 | not measured | 64 | 58 to 64 | schematic |
+| re-injection step | at most 78 ps | 97.5 ps | not measured | 123 ps | up to 266 ps | schematic |
+| settle cycles from 30 mV | at most 30 | not measured | not measured | 7 | 31 (one seed never settles) | schematic |
+| sign changes while settling | at most 1 | not measured | not measured | 2 | 1 | schematic |
+| enable to first valid code | at most 2000 ns | 992 ns | not measured | see pending | not measured at two seeds | schematic |
+| bias start-up (2 %) | at most 1000 ns | 39.9 ns | 45.6 ns | 36.3 ns | 38.6 to 43.6 ns | schematic |
+| pump buffer phase margin | at least 60 degrees | 91.6 | 91.7 | 91.6 | | schematic |
+| power, converting every period | at most 1.0 mW | 0.651 mW | | | | schematic |
+| power-down current | at most 2 uA | | | 0.137 uA | | schematic |
+| DNL, INL, model agreement | | not built | | | | model |
+| jitter (stretch) | at most 0.05 LSB | not built | | | | estimate |
+
+The run's cells at ss_cold and two seeds gave no value because the open-loop lock
+search ran the ring too slowly for its 36 ns window, and the start-up run at ss_cold
+stopped on the co-simulation's time check. Both are mended (`doc/design_notes.rst`).
 
 ## Commands
 
@@ -63,7 +85,25 @@ failure is listed in `signoff/pending`.
 
 ## Benches
 
-BENCH_TABLE
+Every bench instantiates `tdc` (or one block with its real load) and runs one ngspice
+thread with fixed seeds. `convert` and `settle` are command benches
+(`benches/lock_run.tcl`): two open-loop runs at 0.8 V and 1.1 V find the control
+voltage for 400 MHz, and the closed-loop runs then start in reset from it. Each run is
+its own ngspice process, because d_cosim does not survive a reset. Figures are computed
+by the Tcl post scripts in `benches/post/` from the data that each deck writes, with the
+tested procedures of `scripts/measure.tcl`.
+
+| Bench | What it runs | Figures | CPU time at tt |
+|---|---|---|---|
+| convert | 6 settling frames from the locked VCTRL, then one stop at each code centre, k = 27 n mod 64 | codes_right, reinjection_step_ps, power_mw, select margins, phase steps, stop clock offset | about 17 min |
+| settle | 30 frames from 30 mV above and 30 frames from 30 mV below the locked VCTRL | cycles, sign_changes | about 16 min |
+| startup | EN rising with REF high (RST_N tied to EN), then EN cycled with RST_N held high and REF low, a stop in every frame | first_code_ns, bias_ns, valid_wrong | about 27 min |
+| bias_start | bias with its loads, from EN rising and from a 10 us supply ramp | settle_ns, bias_ua | under 1 min |
+| cp_buffer | the pump's unity-gain buffer, loop broken in .ac at three VCTRL values | phase_margin_deg, unity_mhz | under 1 min |
+| powerdown | EN low with REF and STOP running, current averaged over ten periods | idd_ua | about 2 min |
+
+The CPU times are from single runs at tt on this machine with other runs sharing its
+eight cores. The whole sign-off run took 58 minutes on eight cores.
 
 ## Documents
 
