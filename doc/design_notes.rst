@@ -26,6 +26,19 @@ the enable devices next to the output removed the charge path but slowed the rin
 20 % (352 MHz at ss_cold with the control at VDD), so that order was reverted. The
 step stays as a systematic offset and is listed in ``signoff/pending``.
 
+**The re-injection step spreads from frame to frame.** At tt the step at cell 1 ranges
+from +13 ps to -97 ps between frames, with a mean of -37 ps, and the spread follows the
+stop's place in the frame. Separate starving lines for the stop path's replica stages,
+so that a stop cannot kick the ring's PB and NB, did not reduce it (107 ps worst, a
+schematic run at tt), and that change was not kept. The cause is still open.
+
+**Mismatch moves the lock point.** With the five fixed seeds the mean re-injection step
+ranges from -180 ps to +92 ps, and at two seeds codes late in the frame read one high.
+The loop nulls the reference tap against the phase 3 tap at the detector, so every
+mismatch between those two minimum-size paths, the detector's input gates and the
+pump's source and sink copies (0.42 um devices in vtoi) becomes a static phase error.
+These devices must grow before the mismatch rows can close.
+
 **The select edge came too late.** The select was first made with a tap gate, two NOR
 gates and an inverter after the phase 5 tap, which put the select edge only 120 ps
 ahead of the injected edge. One AOI21 gate with the tap on its fastest input and an
@@ -45,6 +58,17 @@ inverters and the aperture scale with gate delay over the corners.
 
 Control and pump
 ----------------
+
+**Acquisition from VDD is slow at ss_cold.** In power-down the filter is pulled to VDD,
+and at ss_cold the ring gains little frequency above the locked voltage (1.085 V),
+because the V-to-I stage runs out of headroom there. Each frame then gives only about
+2 ns of DN, and VCTRL needs more than 1.2 us to come down, longer than the 48-period
+hold-off. The start-up row fails at ss_cold until the top of the control range is
+steeper or the filter starts nearer its locked voltage.
+
+**The loop overshoots at ff_hot.** The pump share was raised from 0.63 to 0.95 of the
+control current to speed up acquisition, and at ff_hot the loop now changes sign twice
+while settling from 30 mV.
 
 **The V-to-I stage saturated.** A 38 kohm degeneration resistor with a small p diode
 left no drain headroom, and the control current stopped at 16 uA at tt, short of the
@@ -90,6 +114,15 @@ ss_cold, ngspice rejected a step after the logic had already advanced, and the s
 printed 'time reversal (2.344149e-06->2.344143e-06)'. The shim tolerates a step back of
 one Verilog tick, which was 1 ps. The logic now runs at a 10 ps precision and every
 bench that co-simulates limits the analog step to 10 ps.
+
+**The ss_cold conversion stops with 'timestep too small'.** With gear integration the
+closed-loop convert run at ss_cold stopped at 1.33 us on the reference source's branch,
+so that corner gives no codes yet.
+
+**The open-loop lock search ran out of ring cycles.** At ss_cold and at three seeds the
+ring ran below 250 MHz at 0.75 V and gave only seven rising edges in the 36 ns window,
+one short of the six periods that the search averages. The two runs are now at 0.8 V
+and 1.1 V and last 50 ns.
 
 **d_cosim does not come back after a reset.** A deck that ran open-loop transients
 first and then reset the circuit for the closed-loop run lost its co-simulation

@@ -44,19 +44,19 @@ their 50 % crossing at the pins.
 
 ## Results
 
-Schematic figures (no layout is drawn yet) from `signoff run signoff/tdc.toml` on
-2026-12-21 at commit 45ac12f, with ngspice 45 on sky130A. Corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C), and the mismatch rows use five fixed
-seeds at tt. Rows that the run could not measure, or that miss their limit, are listed
-in `signoff/pending` with their best figure.
+Schematic figures (no layout is drawn yet) from the CI command `make test`, whose
+`signoff run signoff/tdc.toml` ran on 2026-12-21 at commit 01bf470 with ngspice 45 on
+sky130A. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C),
+and the mismatch rows use five fixed seeds at tt. Rows that miss their limit, or that
+the run could not measure, are listed in `signoff/pending` with their best figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch (5 seeds) | Source |
 |---|---|---|---|---|---|---|
-| codes at the 64 centres | 64 | 64 | not measured | 64 | 58 to 64 | schematic |
-| re-injection step | at most 78 ps | 97.5 ps | not measured | 123 ps | up to 266 ps | schematic |
-| settle cycles from 30 mV | at most 30 | not measured | not measured | 7 | 31 (one seed never settles) | schematic |
-| sign changes while settling | at most 1 | not measured | not measured | 2 | 1 | schematic |
-| enable to first valid code | at most 2000 ns | 992 ns | not measured | see pending | not measured at two seeds | schematic |
+| codes at the 64 centres | 64 | 64 | no value (run stops) | 64 | 58 to 64, one seed no value | schematic |
+| re-injection step | at most 78 ps | 97.5 ps | no value | 123 ps | 112 to 245 ps | schematic |
+| settle cycles from 30 mV | at most 30 | 8 | 31 (not settled) | 7 | 9 to 31 | schematic |
+| sign changes while settling | at most 1 | 2 | 1 | 2 | 1 to 2 | schematic |
+| enable to first valid code | at most 2000 ns | 992 ns | not met (see pending) | 992 ns | 992 ns, not met at one seed | schematic |
 | bias start-up (2 %) | at most 1000 ns | 39.9 ns | 45.6 ns | 36.3 ns | 38.6 to 43.6 ns | schematic |
 | pump buffer phase margin | at least 60 degrees | 91.6 | 91.7 | 91.6 | | schematic |
 | power, converting every period | at most 1.0 mW | 0.651 mW | | | | schematic |
@@ -64,9 +64,9 @@ in `signoff/pending` with their best figure.
 | DNL, INL, model agreement | | not built | | | | model |
 | jitter (stretch) | at most 0.05 LSB | not built | | | | estimate |
 
-The run's cells at ss_cold and two seeds gave no value because the open-loop lock
-search ran the ring too slowly for its 36 ns window, and the start-up run at ss_cold
-stopped on the co-simulation's time check. Both are mended (`doc/design_notes.rst`).
+The convert run at tt also prints the select margins (178 ps before the injected edge,
+161 ps after it) and the phase steps (308 ps to 317 ps), so the select timing and the
+phase loads hold at tt.
 
 ## Commands
 
