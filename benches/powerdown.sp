@@ -19,7 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vvdd) i(vref) i(vstop)
-tran 10p 225n
+tran 20p 225n
 let supply = v(vdd)
 let current = i(vvdd)
 wrdata powerdown.txt supply current

@@ -112,8 +112,10 @@ Simulation
 **The Icarus shim reported a time reversal.** Near the end of the start-up run at
 ss_cold, ngspice rejected a step after the logic had already advanced, and the shim
 printed 'time reversal (2.344149e-06->2.344143e-06)'. The shim tolerates a step back of
-one Verilog tick, which was 1 ps. The logic now runs at a 10 ps precision and every
-bench that co-simulates limits the analog step to 10 ps.
+one Verilog tick, which was 1 ps. The logic now runs at a 10 ps precision. A 10 ps
+limit on the analog step was tried too, but with it the power-down and start-up runs
+stopped with 'timestep too small' at the third reference edge (45 ns) while EN was low,
+so those two benches keep a 20 ps step.
 
 **The ss_cold conversion stops with 'timestep too small'.** With gear integration the
 closed-loop convert run at ss_cold stopped at 1.33 us on the reference source's branch,

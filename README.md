@@ -44,11 +44,14 @@ their 50 % crossing at the pins.
 
 ## Results
 
-Schematic figures (no layout is drawn yet) from the CI command `make test`, whose
-`signoff run signoff/tdc.toml` ran on 2026-12-21 at commit 01bf470 with ngspice 45 on
-sky130A. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C),
-and the mismatch rows use five fixed seeds at tt. Rows that miss their limit, or that
-the run could not measure, are listed in `signoff/pending` with their best figure.
+Schematic figures (no layout is drawn yet). Convert, settle, bias start-up, the pump
+buffer and power are from the CI command `make test` (`signoff run signoff/tdc.toml`)
+on 2026-12-21 at commit 01bf470. In that run the start-up and power-down benches stopped
+at 45 ns with a 10 ps step limit, so their figures are from the earlier whole run at
+commit 45ac12f with a 20 ps step, which the benches use again. All runs used ngspice 45
+on sky130A. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V,
+85 C), and the mismatch rows use five fixed seeds at tt. Rows that miss their limit, or
+that a run could not measure, are listed in `signoff/pending` with their best figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch (5 seeds) | Source |
 |---|---|---|---|---|---|---|
@@ -103,7 +106,7 @@ tested procedures of `scripts/measure.tcl`.
 | powerdown | EN low with REF and STOP running, current averaged over ten periods | idd_ua | about 2 min |
 
 The CPU times are from single runs at tt on this machine with other runs sharing its
-eight cores. The whole sign-off run took 58 minutes on eight cores.
+eight cores. The whole sign-off run at commit 45ac12f took 58 minutes on eight cores.
 
 ## Documents
 
