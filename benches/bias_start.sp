@@ -13,7 +13,7 @@ ven en 0 pwl(0 0 {ten0} 0 {ten1} {vdd})
 
 xdut vdd 0 en nbias pbias bias
 
-* loads in the converter, six unit nmos gates on nbias and two unit pmos gates on pbias
+* loads in the converter, six unit nmos gates on nbias
 * the measured load has its drain at half the supply, the rest at the supply
 emid mid 0 vdd 0 0.5
 vmeas mid dmeas 0
@@ -23,11 +23,8 @@ xl3 vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xl4 vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl5 vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl6 vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl7 0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl8 0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wire
 cwn nbias 0 5f
-cwp pbias 0 5f
 
 .control
 set num_threads=1

@@ -206,6 +206,25 @@ proc meas::settle_time {t v t0 tol} {
     return [expr {$entry - $t0}]
 }
 
+# Settling of a self-biased current from t0, in the 2 % band around the run's own final value.
+# A final current below half the designed one means the reference never started: the settling
+# time is then the whole window after t0 and started is 0, so the figure fails its limit.
+proc meas::start_settle {t v t0 tol designed} {
+    lassign [pair $t $v] t v
+    set designed [number $designed "designed value"]
+    if {$designed <= 0} {
+        error "designed value must be positive, got $designed"
+    }
+    if {abs([lindex $v end]) < 0.5 * $designed} {
+        set t0 [number $t0 "start time"]
+        if {$t0 < [lindex $t 0] || $t0 >= [lindex $t end]} {
+            error "start time $t0 is outside the data"
+        }
+        return [list [expr {[lindex $t end] - $t0}] 0]
+    }
+    return [list [settle_time $t $v $t0 $tol] 1]
+}
+
 proc meas::phase_margin {f mag_db ph_deg} {
     lassign [pair $f $mag_db] f mag_db
     set ph_deg [numbers $ph_deg "phase list"]

@@ -110,6 +110,35 @@ test settle_time-5 {t0 outside the data} -body {
     meas::settle_time $step_t {0 2 1.3 1.02 1 1 1 1 1 1 1} -1 0.1
 } -returnCodes error -match glob -result {*outside the data*}
 
+# start_settle
+
+test start_settle-1 {a started reference settles in the band around its own final value} -body {
+    set v {0 2 0.5 1.3 0.8 1.05 0.99 1 1 1 1}
+    lassign [meas::start_settle $step_t $v 0 0.1 1.5] settle started
+    list [near $settle 4.4] $started
+} -result {1 1}
+
+test start_settle-2 {a dead reference fails with the whole window, whatever its own band says} -body {
+    set v {0 2e-6 1e-6 1e-6 1e-6 1e-6 1e-6 1e-6 1e-6 1e-6 1e-6}
+    lassign [meas::start_settle $step_t $v 2 0.1 1.0] settle started
+    list [near $settle 8] $started
+} -result {1 0}
+
+test start_settle-3 {half the designed value is the threshold, on either sign} -body {
+    set low {0 0 0 0 0 0 0 0 0 -0.49 -0.49}
+    set high {0 0 0 0 0 0 0 0 0 -0.51 -0.51}
+    list [lindex [meas::start_settle $step_t $low 0 0.1 1.0] 1] \
+        [lindex [meas::start_settle $step_t $high 0 0.1 1.0] 1]
+} -result {0 1}
+
+test start_settle-4 {a zero designed value is refused} -body {
+    meas::start_settle $step_t {0 1 1 1 1 1 1 1 1 1 1} 0 0.1 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+test start_settle-5 {garbled samples are refused} -body {
+    meas::start_settle $step_t {0 1 1 x 1 1 1 1 1 1 1} 0 0.1 1
+} -returnCodes error -match glob -result {*not a finite number*}
+
 # phase_margin
 
 test phase_margin-1 {interpolates phase at the 0 dB crossing} -body {

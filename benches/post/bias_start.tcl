@@ -1,5 +1,8 @@
 source [file join [file dirname [info script]] .. .. scripts measure.tcl]
 
+set designed 5e-6
+set tolerance 0.02
+
 proc column {table name} {
     if {![dict exists $table $name]} {
         error "no column '$name'"
@@ -19,22 +22,28 @@ set t0 [lindex [meas::crossings $t $en [expr {$high / 2}] rise] 0]
 if {$t0 eq ""} {
     error "enable never rises"
 }
-set settle_en [meas::settle_time $t $i $t0 0.02]
+lassign [meas::start_settle $t $i $t0 $tolerance $designed] settle_en started_en
 set bias [expr {abs([lindex $i end])}]
 
-# start from the supply ramp, timed from the end of the ramp
+# start from the supply ramp, timed from the supply's 1.62 V crossing
 set run [meas::read_table [file join $dir bias_start_ramp.txt]]
 set t [column $run time]
 set i [column $run ibias]
 set supply [column $run vsup]
-set top [lindex $supply end]
-set t0 [lindex [meas::crossings $t $supply [expr {$top * (1 - 1e-6)}] rise] 0]
+set t0 [lindex [meas::crossings $t $supply [expr {1.62 * (1 - 1e-6)}] rise] 0]
 if {$t0 eq ""} {
-    error "supply ramp never ends"
+    error "supply never reaches 1.62 V"
 }
-set settle_ramp [meas::settle_time $t $i $t0 0.02]
+lassign [meas::start_settle $t $i $t0 $tolerance $designed] settle_ramp started_ramp
+set bias_ramp [expr {abs([lindex $i end])}]
 
+foreach {label started current} [list enable $started_en $bias ramp $started_ramp $bias_ramp] {
+    if {!$started} {
+        puts [format "note: from the %s the bias ends at %.4g uA, below half the designed %.1f uA, so it never started" \
+            $label [expr {$current * 1e6}] [expr {$designed * 1e6}]]
+    }
+}
 puts [format "settle_en_ns = %.2f" [expr {$settle_en * 1e9}]]
 puts [format "settle_ramp_ns = %.2f" [expr {$settle_ramp * 1e9}]]
 puts [format "settle_ns = %.2f" [expr {max($settle_en, $settle_ramp) * 1e9}]]
-puts [format "bias_ua = %.3f" [expr {$bias * 1e6}]]
+puts [format "bias_ua = %.3f" [expr {min($bias, $bias_ramp) * 1e6}]]
