@@ -1,7 +1,10 @@
 `timescale 1ns/10ps
 
 // d_cosim maps its bridge lists most significant bit first
-module tdc_cosim (
+module tdc_cosim #(
+    parameter real OUTPUT_DELAY = 0.0,
+    parameter real INTERNAL_DELAY = 0.0
+) (
     input  logic [13:0] din,
     output logic [9:0]  dout
 );
@@ -12,7 +15,10 @@ module tdc_cosim (
     logic       valid;
     logic [5:0] code;
 
-    tdc_logic logic_core (
+    tdc_logic #(
+        .OUTPUT_DELAY   (OUTPUT_DELAY),
+        .INTERNAL_DELAY (INTERNAL_DELAY)
+    ) logic_core (
         .rst     (!(din[13] && din[12])),
         .ck_a    (din[11]),
         .ck_b    (din[10]),

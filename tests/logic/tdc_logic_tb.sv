@@ -1,16 +1,44 @@
-`timescale 1ps/1fs
+`timescale 1ns/1fs
 
 module tdc_logic_tb;
 
-    // ck_a and ck_b lag (or lead) the ideal ring phases by this many quarter steps
-    parameter int SKEW_QUARTERS = 0;
+    // delay case, set by tests/run_logic.tcl
+    parameter int CORNER = 0;
+    parameter real TREE_A = 0.0;
+    parameter real TREE_B = 0.0;
+    parameter real TREE_STOP = 0.0;
+    parameter real TREE_REF = 0.0;
 
-    localparam real LSB = 312.5;
-    localparam real FRAME = 64 * LSB;
-    localparam real LAUNCH = 5000.0;
-    localparam real SKEW = SKEW_QUARTERS * LSB / 4;
-    localparam real STOP_WIDTH = 150.0;
+    localparam int IDEAL = 0;
+    localparam int SLOW = 1;
+    localparam int FAST = 2;
+
+    // sky130_fd_sc_hd Liberty tables (ss_100C_1v60 and ff_n40C_1v95), read at 0.1 ns clock
+    // and data slew and 5 fF on Q, the worse of dfxtp_1 and dfrtp_1 in each case
+    localparam real CLOCK_TO_Q_SLOW = 0.7711;  // dfrtp_1 CLK to Q falling
+    localparam real SETUP_SLOW = 0.2811;       // dfrtp_1 D falling
+    localparam real CLOCK_TO_Q_FAST = 0.2094;  // dfxtp_1 CLK to Q falling
+    localparam real HOLD_FAST = -0.0205;       // dfxtp_1 D rising
+
+    // Slow runs move every sampled register as late as setup allows, fast runs as early as
+    // hold allows, which are the two sides that bound the coarse split.
+    localparam real OUTPUT_DELAY = CORNER == SLOW ? CLOCK_TO_Q_SLOW
+                                 : CORNER == FAST ? CLOCK_TO_Q_FAST : 0.0;
+    localparam real INTERNAL_DELAY = CORNER == SLOW ? CLOCK_TO_Q_SLOW + SETUP_SLOW
+                                   : CORNER == FAST ? CLOCK_TO_Q_FAST - HOLD_FAST : 0.0;
+
+    localparam real LSB = 0.3125;
+    localparam real PERIOD = 64 * LSB;
+    localparam real LATENCY_LIMIT = 10.0;
     localparam int HOLDOFF_PERIODS = 48;
+    localparam real EDGE_OFFSET = 0.05;
+    localparam real NONE = 100.0;
+
+    // Assumed analog timing: the edge receiver's delay from EN, the arbiters' decision after the
+    // stop clock, and the width of the stop clock pulse.
+    localparam real EDGE_RX_DELAY = 0.3;
+    localparam real ARB_DELAY = 0.5;
+    localparam real STOP_WIDTH = 0.5;
 
     localparam int NORMAL = 0;
     localparam int LOW_BUBBLE = 1;
@@ -18,47 +46,61 @@ module tdc_logic_tb;
     localparam int GARBLED = 3;
     localparam int NO_STOP = 4;
 
+    // pins and the clocks after their trees
+
     logic       en;
     logic       rst_n;
+    logic       en_late;
+    logic       ref_pin;
+    logic       ref_x;
+    logic       ck_a_pin;
+    logic       ck_b_pin;
+    logic       stop_pin;
+    logic       ref_ck;
     logic       ck_a;
     logic       ck_b;
     logic       stop_ck;
-    logic       ref_ck;
     logic [7:0] arb;
-    logic [7:0] phase;
+    logic [9:0] dout;
 
     logic       tc;
     logic       hold;
     logic       pfd_clr;
-    logic [5:0] code;
     logic       valid;
-    logic [9:0] dout;
+    logic [5:0] code;
 
-    int passed = 0;
-    int failed = 0;
+    always @(en) en_late <= #(EDGE_RX_DELAY) en;
+    always @(ref_pin or en_late) ref_x = ref_pin & en_late;
+    always @(ref_x) ref_ck <= #(TREE_REF) ref_x;
+    always @(ck_a_pin) ck_a <= #(TREE_A) ck_a_pin;
+    always @(ck_b_pin) ck_b <= #(TREE_B) ck_b_pin;
+    always @(stop_pin) stop_ck <= #(TREE_STOP) stop_pin;
 
-    int stop_codes[$];
-    int stop_kinds[$];
-    int last_frame;
-
-    tdc_logic dut (
-        .rst     (!(en && rst_n)),
-        .ck_a    (ck_a),
-        .ck_b    (ck_b),
-        .stop_ck (stop_ck),
-        .ref_ck  (ref_ck),
-        .arb     (arb),
-        .tc      (tc),
-        .hold    (hold),
-        .pfd_clr (pfd_clr),
-        .code    (code),
-        .valid   (valid)
-    );
-
-    tdc_cosim wrapper (
+    tdc_cosim #(
+        .OUTPUT_DELAY   (OUTPUT_DELAY),
+        .INTERNAL_DELAY (INTERNAL_DELAY)
+    ) dut (
         .din  ({en, rst_n, ck_a, ck_b, stop_ck, ref_ck, arb}),
         .dout (dout)
     );
+
+    assign {tc, hold, pfd_clr, valid, code} = dout;
+
+    // results
+
+    int passed = 0;
+    int failed = 0;
+    int stops = 0;
+    real worst_latency = 0.0;
+
+    task automatic expect_equal(input string what, input logic [31:0] got, input logic [31:0] want);
+        if (got === want) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s at %0.3f ns: got %0d, expected %0d", what, $realtime, got, want);
+        end
+    endtask
 
     task automatic wait_until(input real t);
         if (t > $realtime) begin
@@ -66,228 +108,422 @@ module tdc_logic_tb;
         end
     endtask
 
-    task automatic expect_equal(input string what, input logic [31:0] got, input logic [31:0] want);
-        if (got === want) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s at %0.1f ps: got %0d, expected %0d", what, $realtime, got, want);
+    // ring model
+    // Crossing m is at m LSB on an absolute grid and REF rises every 64 crossings. The ring is
+    // clamped while EN is low, follows REF while parked (phase 3 four stages behind it) and
+    // runs from the launching edge, which the logic must pick by the same rule.
+
+    logic       launched = 1'b0;
+    int         launch_crossing;
+    int         launch_count = 0;
+    real        launch_time;
+    logic [3:0] ref_history;
+
+    function automatic logic phase_at(input int crossing, input int p);
+        int position;
+
+        position = crossing - launch_crossing - p - 1;
+        return ((position % 8) + 8) % 8 < 4;
+    endfunction
+
+    function automatic logic [7:0] phases_at(input int crossing);
+        logic [7:0] phases;
+
+        for (int p = 0; p < 8; p++) begin
+            phases[p] = phase_at(crossing, p);
         end
-    endtask
-
-    task automatic expect_wrapper;
-        expect_equal("wrapper output", 32'(dout), 32'({tc, hold, pfd_clr, valid, code}));
-    endtask
-
-    function automatic real frame_start(input int frame);
-        return LAUNCH + frame * FRAME;
+        return phases;
     endfunction
 
-    // ck_a edge number edge_count after time t (edge_count = 1 is the first one strictly later)
-    function automatic real ck_a_edge_after(input real t, input int edge_count);
-        int first;
-
-        first = $floor(((t - LAUNCH) / LSB - SKEW_QUARTERS / 4.0) / 8) + 1;
-        if (first < 1) first = 1;
-        return LAUNCH + (8 * (first + edge_count - 1)) * LSB + SKEW;
+    function automatic bit running(input int launch);
+        return launched && launch_count == launch && (en && rst_n) === 1'b1;
     endfunction
 
-    function automatic real stop_time(input int frame, input int stop_code);
-        return frame_start(frame) + (stop_code + 0.5) * LSB;
-    endfunction
-
-    function automatic real conversion_time(input int frame, input int stop_code);
-        return ck_a_edge_after(stop_time(frame, stop_code), 2);
-    endfunction
-
-    // the stops, one per frame
+    // counter decodes, sampled late in each crossing
 
     initial begin
-        int corner_codes[8];
+        int launch;
+        int position;
+        int frame;
+        int cycle;
 
-        for (int n = 0; n < 2 * 64; n++) begin
-            stop_codes.push_back((27 * n) % 64);
-            stop_kinds.push_back(NORMAL);
+        forever begin
+            wait (launched);
+            launch = launch_count;
+            position = 0;
+            while (running(launch)) begin
+                wait_until(launch_time + (position + 0.9) * LSB);
+                frame = position / 64;
+                cycle = (position % 64) / 8;
+                if (running(launch) && position % 8 == 7) begin
+                    expect_equal($sformatf("pfd_clr in cycle %0d of frame %0d", cycle, frame), 32'(pfd_clr),
+                                 32'((frame == 0 && cycle < 3) || cycle == 2));
+                end
+                if (running(launch) && position % 64 == 51) expect_equal("tc low before b = 7", 32'(tc), 0);
+                if (running(launch) && position % 64 == 59) expect_equal("tc high before the retime edge", 32'(tc), 1);
+                position++;
+            end
+            wait (!launched);
         end
-        corner_codes = '{0, 1, 6, 7, 8, 56, 62, 63};
-        foreach (corner_codes[i]) begin
-            stop_codes.push_back(corner_codes[i]);
-            stop_kinds.push_back(NORMAL);
-        end
-
-        // bubbles, missed stops before a slow and two fast conversions, garbled code
-        stop_codes.push_back(43); stop_kinds.push_back(LOW_BUBBLE);
-        stop_codes.push_back(43); stop_kinds.push_back(HIGH_BUBBLE);
-        stop_codes.push_back(-1); stop_kinds.push_back(NO_STOP);
-        stop_codes.push_back(40); stop_kinds.push_back(NORMAL);
-        stop_codes.push_back(20); stop_kinds.push_back(GARBLED);
-        stop_codes.push_back(21); stop_kinds.push_back(NORMAL);
-        stop_codes.push_back(-1); stop_kinds.push_back(NO_STOP);
-        stop_codes.push_back(2);  stop_kinds.push_back(NORMAL);
-        stop_codes.push_back(-1); stop_kinds.push_back(NO_STOP);
-        stop_codes.push_back(10); stop_kinds.push_back(NORMAL);
-        stop_codes.push_back(5);  stop_kinds.push_back(NORMAL);
-        last_frame = stop_codes.size() + 1;
     end
 
-    // ideal ring, reference and the skewed counter clocks
+    // tc falls on the same edge of ck_b that retimes it, after the tree and clock-to-q
 
     initial begin
+        int launch;
+        int frame;
+        real edge_time;
+        real launched_at;
+
+        launched_at = TREE_B + OUTPUT_DELAY;
+        forever begin
+            wait (launched);
+            launch = launch_count;
+            frame = 0;
+            while (running(launch)) begin
+                edge_time = launch_time + (64 * frame + 60) * LSB;
+                if (launched_at > 0.02) begin
+                    wait_until(edge_time + launched_at - 0.01);
+                    if (running(launch)) expect_equal("tc held past the retime edge", 32'(tc), 1);
+                end
+                wait_until(edge_time + launched_at + 0.02);
+                if (running(launch)) expect_equal("tc low after b = 7", 32'(tc), 0);
+                frame++;
+            end
+            wait (!launched);
+        end
+    end
+
+    task automatic run_ring;
+        logic ref_before;
+        logic fall_seen;
         int crossing;
 
-        #10;
-        en = 1'b0;
-        rst_n = 1'b0;
-        phase = 8'h00;
-        ck_a = 1'b0;
-        ck_b = 1'b0;
-        ref_ck = 1'b0;
-        stop_ck = 1'b0;
-        arb = 8'h00;
-
-        // reset state, and no clock moves it
-        #1000;
-        expect_equal("tdc_logic outputs known in reset", 32'(^{tc, hold, pfd_clr, valid, code} === 1'bx), 0);
-        expect_equal("wrapper outputs known in reset", 32'(^dout === 1'bx), 0);
-        expect_equal("reset state", 32'({tc, hold, pfd_clr, valid, code}), 32'({1'b0, 1'b1, 1'b1, 1'b0, 6'd0}));
-        ck_a = 1'b1; ck_b = 1'b1; ref_ck = 1'b1; stop_ck = 1'b1; arb = 8'h0f;
-        #200;
-        ck_a = 1'b0; ck_b = 1'b0; ref_ck = 1'b0; stop_ck = 1'b0; arb = 8'h00;
-        #200;
-        expect_equal("reset state after clocks", 32'({tc, hold, pfd_clr, valid, code}), 32'({1'b0, 1'b1, 1'b1, 1'b0, 6'd0}));
-        expect_wrapper();
-
-        rst_n = 1'b1;
-        #500;
-        en = 1'b1;
-        #500;
-        expect_equal("hold before launch", 32'(hold), 1);
-
-        wait_until(LAUNCH - LSB);
-        for (int quarter = -4; quarter <= 4 * 64 * last_frame; quarter++) begin
-            if (quarter % 4 == 0) begin
-                crossing = quarter / 4;
-                if (crossing % 64 == 0) ref_ck = 1'b1;
-                if (crossing % 64 == 32) ref_ck = 1'b0;
-                if (crossing > 0) begin
-                    for (int p = 0; p < 8; p++) begin
-                        if ((crossing - p - 1) % 8 == 0) phase[p] = 1'b1;
-                        if ((crossing - p - 5) % 8 == 0) phase[p] = 1'b0;
-                    end
-                end
-            end
-            if ((quarter - SKEW_QUARTERS) % 4 == 0) begin
-                crossing = (quarter - SKEW_QUARTERS) / 4;
-                if (crossing > 0) begin
-                    if (crossing % 8 == 0) begin ck_a = 1'b1; ck_b = 1'b0; end
-                    if (crossing % 8 == 4) begin ck_a = 1'b0; ck_b = 1'b1; end
-                end
-            end
-            #(LSB / 4);
-        end
-
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) begin
-            $fatal(1, "logic testbench failed");
-        end
-        $finish;
-    end
-
-    // launch flag
-
-    initial begin
-        wait_until(LAUNCH + 0.125 * LSB);
-        expect_equal("hold after launch", 32'(hold), 0);
-    end
-
-    // ring counter decodes, once per ck_a edge
-
-    initial begin
-        int edges;
-
-        edges = 0;
+        ref_before = 1'b0;
+        fall_seen = 1'b0;
+        ref_history = 4'b0000;
+        crossing = $rtoi($ceil($realtime / LSB));
+        wait_until(crossing * LSB);
         forever begin
-            @(posedge ck_a);
-            if (en && rst_n) begin
-                edges++;
-                #(0.125 * LSB);
-                expect_equal("tc", 32'(tc), 32'(edges % 8 == 7));
-                expect_equal("pfd_clr", 32'(pfd_clr), 32'(edges < 3 || edges % 8 == 2));
-                expect_wrapper();
+            ref_pin = (crossing % 64) < 32;
+            #0;
+
+            // launch rule: a rising reference edge after a falling one, both after reset
+            if (!(en && rst_n)) begin
+                launched = 1'b0;
+                fall_seen = 1'b0;
+            end else if (!launched) begin
+                if (ref_before && !ref_x) begin
+                    fall_seen = 1'b1;
+                end else if (!ref_before && ref_x && fall_seen) begin
+                    launched = 1'b1;
+                    launch_crossing = crossing;
+                    launch_time = $realtime;
+                    launch_count++;
+                end
+            end
+            ref_before = ref_x;
+
+            if (!en) begin
+                ck_a_pin = 1'b0;
+                ck_b_pin = 1'b0;
+            end else if (launched) begin
+                ck_a_pin = phase_at(crossing, 7);
+                ck_b_pin = phase_at(crossing, 3);
+            end else begin
+                ck_b_pin = ref_history[3];
+                ck_a_pin = !ref_history[3];
+            end
+            ref_history = {ref_history[2:0], ref_x};
+
+            crossing++;
+            wait_until(crossing * LSB);
+        end
+    endtask
+
+    // hold falls only from the launching edge
+
+    always @(negedge hold) begin
+        if ((en && rst_n) === 1'b1) begin
+            if (launched) begin
+                real late;
+
+                late = $realtime - launch_time - TREE_REF - OUTPUT_DELAY;
+                expect_equal("hold falls from the launching edge", 32'(late > -0.02 && late < 0.02), 1);
+            end else begin
+                expect_equal("hold falls without a launch", 0, 1);
             end
         end
     end
 
-    // stops and conversion checks
+    // outputs: never unknown after the first reset, and code or valid move only after a stop,
+    // after a period without one, or in reset
 
-    task automatic check_conversion(input int frame, input int stop_code, input int want_code,
-                                    input int old_code, input bit want_valid);
-        real converted;
+    logic reset_seen = 1'b0;
+    real  reset_time = -1.0e9;
+    real  stop_times[$];
+    real  drop_times[$];
+    real  last_stop = -1.0e9;
 
-        converted = conversion_time(frame, stop_code);
-        wait_until(converted - 0.125 * LSB);
-        expect_equal($sformatf("code before conversion, frame %0d", frame), 32'(code), 32'(old_code));
-        wait_until(converted + 0.125 * LSB);
-        expect_equal($sformatf("code, frame %0d, stop %0d", frame, stop_code), 32'(code), 32'(want_code));
-        expect_equal($sformatf("valid, frame %0d, stop %0d", frame, stop_code), 32'(valid), 32'(want_valid));
-        expect_wrapper();
+    always @(en or rst_n) begin
+        if ((en && rst_n) === 1'b0) begin
+            reset_seen = 1'b1;
+            reset_time = $realtime;
+        end
+    end
+
+    always @(dout) begin
+        if (reset_seen && $isunknown(dout)) begin
+            expect_equal("unknown output", 32'(dout), 0);
+        end
+    end
+
+    always @(code or valid) begin
+        real now;
+        bit allowed;
+
+        now = $realtime;
+        allowed = (en && rst_n) !== 1'b1 || now - reset_time <= 2.0;
+        foreach (stop_times[i]) begin
+            if (now >= stop_times[i] && now - stop_times[i] <= LATENCY_LIMIT) allowed = 1'b1;
+        end
+        foreach (drop_times[i]) begin
+            if (!valid && now >= drop_times[i] && now - drop_times[i] <= LATENCY_LIMIT) allowed = 1'b1;
+        end
+        if (now >= last_stop && now - last_stop <= LATENCY_LIMIT && now - last_stop > worst_latency) begin
+            worst_latency = now - last_stop;
+        end
+        if (reset_seen && !allowed) begin
+            expect_equal($sformatf("code or valid moved %0.3f ns after the last stop", now - last_stop), 1, 0);
+        end
+    end
+
+    // stops
+
+    int   expected_code = 0;
+    bit   expected_valid = 1'b0;
+    real  previous_stop = -1.0e9;
+
+    function automatic real frame_start(input int frame);
+        return launch_time + frame * PERIOD;
+    endfunction
+
+    // One frame, with a stop at position (in LSB from the frame's reference edge) or none. The
+    // checks wait in line, which the 10 ns spacing of the stops allows.
+    task automatic frame_stop(input int frame, input real position, input int kind, input string name,
+                              input real next_position);
+        real stop_time;
+        int stop_code;
+        logic [7:0] pattern;
+
+        if (kind == NO_STOP) begin
+            if (frame >= HOLDOFF_PERIODS) begin
+                drop_times.push_back(frame_start(frame + 1));
+                wait_until(frame_start(frame + 1) - 0.1);
+                expect_equal($sformatf("%s: valid through frame %0d", name, frame), 32'(valid), 32'(expected_valid));
+                if (next_position * LSB >= LATENCY_LIMIT) begin
+                    wait_until(frame_start(frame + 1) + LATENCY_LIMIT);
+                    expect_equal($sformatf("%s: valid after frame %0d", name, frame), 32'(valid), 0);
+                end
+            end
+            expected_valid = 1'b0;
+            return;
+        end
+
+        stop_time = frame_start(frame) + position * LSB;
+        stop_code = $rtoi($floor(position));
+        if (stop_time - previous_stop < 32 * LSB - 0.001) begin
+            $fatal(1, "testbench stops %0.3f ns apart", stop_time - previous_stop);
+        end
+        previous_stop = stop_time;
+
+        wait_until(stop_time);
+        pattern = phases_at(launch_crossing + frame * 64 + stop_code);
+        if (kind == LOW_BUBBLE) pattern[(stop_code + 5) % 8] = 1'b0;
+        if (kind == HIGH_BUBBLE) pattern[(stop_code + 2) % 8] = 1'b1;
+        if (kind == GARBLED) pattern = 8'b0011_0011;
+        arb <= #(ARB_DELAY) pattern;
+        stop_pin = 1'b1;
+        stop_times.push_back(stop_time);
+        last_stop = stop_time;
+        stops++;
+
+        if (kind != GARBLED) begin
+            expected_code = stop_code;
+            expected_valid = frame >= HOLDOFF_PERIODS;
+        end else begin
+            expected_valid = 1'b0;
+        end
+
+        #(STOP_WIDTH);
+        stop_pin = 1'b0;
+        if (stop_times.size() > 4) void'(stop_times.pop_front());
+        if (drop_times.size() > 4) void'(drop_times.pop_front());
+
+        wait_until(stop_time + LATENCY_LIMIT);
+        expect_equal($sformatf("%s, frame %0d, stop at %0.2f: code", name, frame, position), 32'(code),
+                     32'(expected_code));
+        expect_equal($sformatf("%s, frame %0d, stop at %0.2f: valid", name, frame, position), 32'(valid),
+                     32'(expected_valid));
     endtask
 
-    task automatic check_missed(input int frame, input bit want_drop);
-        real flagged;
+    // the frames of positions, each a position or NONE, all with the same name
+    real positions[$];
 
-        flagged = ck_a_edge_after(frame_start(frame + 1), 3);
-        wait_until(flagged - 0.125 * LSB);
-        expect_equal($sformatf("valid before missed stop, frame %0d", frame), 32'(valid), 1);
-        wait_until(flagged + 0.125 * LSB);
-        expect_equal($sformatf("valid after missed stop, frame %0d", frame), 32'(valid), 32'(!want_drop));
+    task automatic run_frames(inout int frame, input string name);
+        for (int i = 0; i < positions.size(); i++) begin
+            frame_stop(frame, positions[i], positions[i] == NONE ? NO_STOP : NORMAL,
+                       name, i + 1 < positions.size() ? positions[i + 1] : 0.0);
+            frame++;
+        end
     endtask
+
+    task automatic holdoff_frames(inout int frame);
+        positions.delete();
+        for (int n = 0; n < HOLDOFF_PERIODS; n++) begin
+            positions.push_back((33 * n) % 64 + 0.5);
+        end
+        run_frames(frame, "hold-off");
+        positions = '{30.5};
+        run_frames(frame, "first after the hold-off");
+    endtask
+
+    // EN low for three periods, then high at offset into a period with RST_N held high
+    task automatic cycle_enable(input real offset, input string name);
+        real rise;
+        real expected_launch;
+        int frame;
+        int launches;
+
+        wait_until(last_stop + 2 * LATENCY_LIMIT);
+        en = 1'b0;
+        #(3 * PERIOD);
+        rise = ($floor($realtime / PERIOD) + 1) * PERIOD + offset;
+        wait_until(rise);
+        launches = launch_count;
+        en = 1'b1;
+        expected_launch = (offset + EDGE_RX_DELAY < PERIOD / 2 ? rise - offset + PERIOD : rise - offset + 2 * PERIOD);
+
+        // a stop while the ring is parked changes nothing
+        #(2.0);
+        arb <= #(ARB_DELAY) 8'h3c;
+        stop_pin = 1'b1;
+        #(STOP_WIDTH);
+        stop_pin = 1'b0;
+
+        wait (launch_count == launches + 1);
+        expect_equal({name, ": launching edge"}, 32'($realtime - expected_launch < 0.001 && $realtime - expected_launch > -0.001), 1);
+        #(LSB);
+        expect_equal({name, ": code after the launch"}, 32'(code), 0);
+        expect_equal({name, ": valid after the launch"}, 32'(valid), 0);
+        expected_code = 0;
+        expected_valid = 1'b0;
+        frame = 0;
+        holdoff_frames(frame);
+        positions = '{0.5, 1.5, 6.5, 7.5, 8.5, 56.5, 62.5, 63.5};
+        run_frames(frame, {name, ", after the hold-off"});
+    endtask
+
+    // sequence
 
     initial begin
-        int expected_code;
-        int kind;
-        int stop_code;
-        int old_code;
-        bit want_drop;
-        real converted;
-        real holdoff_end;
+        int frame;
+        int named[8];
 
-        #1;
-        expected_code = 0;
-        holdoff_end = ck_a_edge_after(frame_start(HOLDOFF_PERIODS - 1), 2);
-        for (int frame = 0; frame < stop_codes.size(); frame++) begin
-            kind = stop_kinds[frame];
-            stop_code = stop_codes[frame];
-            old_code = expected_code;
-            converted = conversion_time(frame, stop_code);
+        // inputs unknown until driven
+        #2.0;
+        rst_n = 1'b0;
+        #1.0;
+        expect_equal("outputs known with RST_N low and the rest unknown", 32'($isunknown(dout)), 0);
+        en = 1'b0;
+        stop_pin = 1'b0;
+        arb = 8'h00;
+        #2.0;
+        fork
+            run_ring();
+        join_none
+        #40.0;
+        expect_equal("reset state", 32'(dout), 32'({1'b0, 1'b1, 1'b1, 1'b0, 6'd0}));
 
-            // a conversion up to the flagging edge belongs to the new period and keeps valid
-            if (kind == NO_STOP) begin
-                want_drop = conversion_time(frame + 1, stop_codes[frame + 1])
-                            > ck_a_edge_after(frame_start(frame + 1), 3);
-                fork
-                    check_missed(frame, want_drop);
-                join_none
-                wait_until(frame_start(frame + 1));
-                continue;
-            end
+        // EN and RST_N rise together while REF is high
+        wait_until(3 * PERIOD + 4.0);
+        en = 1'b1;
+        rst_n = 1'b1;
+        wait (launched);
+        expect_equal("first launching edge", 32'($realtime - 4 * PERIOD < 0.001 && $realtime - 4 * PERIOD > -0.001), 1);
+        frame = 0;
+        holdoff_frames(frame);
 
-            wait_until(stop_time(frame, stop_code));
-            arb = phase;
-            if (kind == LOW_BUBBLE) arb[0] = 1'b0;
-            if (kind == HIGH_BUBBLE) arb[5] = 1'b1;
-            if (kind == GARBLED) arb = 8'b0011_0011;
-            stop_ck = 1'b1;
+        // every code at its centre and near both of its edges
+        positions.delete();
+        for (int n = 0; n < 64; n++) positions.push_back((33 * n) % 64 + 0.5);
+        run_frames(frame, "centre");
+        positions.delete();
+        for (int n = 0; n < 64; n++) positions.push_back((33 * n) % 64 + EDGE_OFFSET);
+        run_frames(frame, "low edge");
+        positions.delete();
+        for (int n = 0; n < 64; n++) positions.push_back((33 * n) % 64 + 1.0 - EDGE_OFFSET);
+        run_frames(frame, "high edge");
 
-            if (kind != GARBLED) expected_code = stop_code;
-            fork
-                check_conversion(frame, stop_code, expected_code, old_code,
-                                 kind != GARBLED && converted > holdoff_end);
-            join_none
+        // latency over one ring cycle in sixteenths of an LSB, alternate stops a cycle apart so
+        // that every code differs from the one before
+        positions.delete();
+        for (int n = 0; n < 128; n++) positions.push_back(32.0 + 8 * (n % 2) + (n + 0.5) / 16.0);
+        run_frames(frame, "latency sweep");
+        positions = '{24.5};
+        run_frames(frame, "filler");
 
-            #(STOP_WIDTH);
-            stop_ck = 1'b0;
+        // named codes, with a filler between rounds to keep the stops 10 ns apart
+        named = '{0, 1, 6, 7, 8, 56, 62, 63};
+        foreach (named[i]) begin
+            positions = '{named[i] + EDGE_OFFSET};
+            run_frames(frame, $sformatf("code %0d low edge", named[i]));
         end
+        positions = '{31.5};
+        run_frames(frame, "filler");
+        foreach (named[i]) begin
+            positions = '{named[i] + 0.5};
+            run_frames(frame, $sformatf("code %0d centre", named[i]));
+        end
+        positions = '{32.5};
+        run_frames(frame, "filler");
+        foreach (named[i]) begin
+            positions = '{named[i] + 1.0 - EDGE_OFFSET};
+            run_frames(frame, $sformatf("code %0d high edge", named[i]));
+        end
+
+        // stops exactly 10 ns apart across the frame boundary
+        positions = '{48.5, 16.5, 56.05, 24.05, 40.95, 8.95, 32.5, 0.5};
+        run_frames(frame, "10 ns across the boundary");
+        positions = '{63.5, 31.5, 63.95, 31.95};
+        run_frames(frame, "code 63, then 10 ns later");
+
+        // bubbles and a garbled pattern
+        frame_stop(frame++, 43.5, LOW_BUBBLE, "low bubble", 0.0);
+        frame_stop(frame++, 43.5, HIGH_BUBBLE, "high bubble", 0.0);
+        frame_stop(frame++, 20.5, GARBLED, "garbled", 0.0);
+        positions = '{21.5};
+        run_frames(frame, "after garbled");
+
+        // periods without a stop
+        positions = '{40.5, NONE, 40.5};
+        run_frames(frame, "missing stop");
+        positions = '{63.95, NONE, 50.5};
+        run_frames(frame, "code 63, then a missing stop");
+        positions = '{20.5, NONE, 0.5};
+        run_frames(frame, "missing stop, then an early one");
+        positions = '{30.5, NONE, NONE, 5.5, 60.5};
+        run_frames(frame, "two missing stops");
+
+        // EN cycled with RST_N held high
+        cycle_enable(14.0, "enable with REF low");
+        cycle_enable(4.0, "enable with REF high");
+
+        wait_until(last_stop + 2 * LATENCY_LIMIT);
+        $display("stops = %0d", stops);
+        $display("latency_ns = %0.3f", worst_latency);
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
     end
 
 endmodule
