@@ -2,7 +2,8 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 
 RTL := rtl/tdc_logic.sv rtl/tdc_cosim.sv
-STIMULUS := benches/include/convert_stop.inc benches/include/startup_stop.inc
+STIMULUS := $(foreach bench,convert settle startup restart,benches/include/$(bench)_stop.inc) \
+    benches/include/startup_enable.inc benches/include/startup_reset.inc benches/include/restart_enable.inc
 
 .PHONY: all logic stimulus test unit signoff pending convert clean
 

@@ -11,6 +11,11 @@ vref ref_source 0 pulse(0 {vdd} 5n 0.625n 0.625n 9.375n 20n)
 rref ref_source ref 50
 rstop stop_source stop 50
 
+* pad and protection capacitance of the two pins; 50 ohm straight onto a gate of a few fF
+* made ngspice stop with 'timestep too small' on the source's branch at an edge
+cpad_ref ref 0 0.5p
+cpad_stop stop 0 0.5p
+
 xtdc vdd 0 en rst_n ref stop code0 code1 code2 code3 code4 code5 valid tdc
 cl0 code0 0 5f
 cl1 code1 0 5f
@@ -20,7 +25,9 @@ cl4 code4 0 5f
 cl5 code5 0 5f
 clv valid 0 5f
 
-* start in reset at the control voltage found open loop
+.csparam tstop={tstop}
+
+* start in reset at the locked control voltage
 .ic v(xtdc.vctrl)={vstart} v(xtdc.arb0)=0 v(xtdc.arb1)=0 v(xtdc.arb2)=0 v(xtdc.arb3)=0
 + v(xtdc.arb4)=0 v(xtdc.arb5)=0 v(xtdc.arb6)=0 v(xtdc.arb7)=0
 
@@ -34,7 +41,7 @@ save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(vdd) i(vvd
 + v(xtdc.xana.refp) v(xtdc.xana.xcore.sel) v(xtdc.vctrl) v(ref) v(stop) v(xtdc.stopck)
 + v(xtdc.xana.tap0) v(xtdc.xana.tap1) v(xtdc.xana.tap2) v(xtdc.xana.tap3)
 + v(xtdc.xana.tap4) v(xtdc.xana.tap5) v(xtdc.xana.tap6) v(xtdc.xana.tap7)
-tran 10p 1.415u
+tran 10p $&tstop 0 20p
 let supply = v(vdd)
 let current = i(vvdd)
 let phase0 = v(xtdc.xana.xcore.p0)

@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/lock_run.tcl convert|settle
-# Finds the locked control voltage from two open-loop runs, then runs the bench's deck from
-# it. Every run is its own ngspice process, because d_cosim does not come back after reset.
+# Finds the locked control voltage, then runs the bench's deck from it. Every run is its own
+# ngspice process, because d_cosim does not come back after a reset.
 package require Tcl 8.6
 set root [pwd]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts schedule.tcl]
 
 set bench [lindex $argv 0]
 if {$bench ni {convert settle}} {
@@ -35,7 +36,7 @@ proc deck_body {name} {
     return [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
 }
 
-proc run {name title parameters body} {
+proc run_start {name title parameters body} {
     global root
     set deck [open $name.sp w]
     puts $deck $title
@@ -44,18 +45,25 @@ proc run {name title parameters body} {
     foreach parent {select mdll_core tdc_analog tdc} {
         puts $deck ".include [file join $root spice $parent.spice]"
     }
-    puts $deck {.model tdc_logic_bridge_cosim d_cosim simulation="ivlng" sim_args=["tdc_logic"] delay=10p}
+    puts $deck {.model tdc_logic_bridge_cosim d_cosim simulation="ivlng" sim_args=["tdc_logic"] delay=200p}
     dict for {key value} $parameters {
         puts $deck ".param $key=$value"
     }
     puts $deck $body
     close $deck
+    return [open "|ngspice -b $name.sp >$name.log 2>$name.err" w]
+}
 
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
-    set channel [open $name.log r]
-    set log [read $channel]
-    close $channel
-    foreach line [split $log \n] {
+# waits for the run, then fails on an error in its log or its standard error
+proc run_finish {name channel} {
+    set status [catch {close $channel} message]
+    set text ""
+    foreach path [list $name.log $name.err] {
+        set log [open $path r]
+        append text [read $log] \n
+        close $log
+    }
+    foreach line [split $text \n] {
         if {[regexp {^Error|mismatched XSPICE|Timestep too small|simulation\(s\) aborted} $line]
                 && ![string match "*incomplete or empty netlist*" $line]} {
             error "$name: $line"
@@ -66,36 +74,94 @@ proc run {name title parameters body} {
     }
 }
 
-# open-loop frequency at two control voltages
-set low 0.8
-set high 1.1
-foreach {label voltage} [list low $low high $high] {
-    run open_$label "open loop at $voltage V" [dict create vforce $voltage] [deck_body open_loop]
-    file rename -force open_loop.txt open_$label.txt
+proc run {name title parameters body} {
+    run_finish $name [run_start $name $title $parameters $body]
 }
-proc ring_period {path} {
-    set table [meas::read_table $path]
-    set supply [lindex [dict get $table supply] end]
-    set rises [meas::crossings [dict get $table time] [dict get $table phase0] [expr {$supply / 2.0}] rise]
-    # rises 1 to 7 lie in the first frame, clear of the launch and of re-injection
-    return [meas::free_period $rises 1 6]
+
+# open loop: mean period of the free-running ring once its biases have settled
+proc open_period {voltage} {
+    global open_runs
+    set name open_[llength $open_runs]
+    run $name "open loop at $voltage V" [dict create vforce $voltage] [deck_body open_loop]
+    file rename -force open_loop.txt $name.txt
+    set table [meas::read_table $name.txt]
+    set t [dict get $table time]
+    set half [expr {[lindex [dict get $table supply] end] / 2.0}]
+    set rises {}
+    foreach x [meas::crossings $t [dict get $table phase0] $half rise] {
+        if {$x > $::settled_after} {
+            lappend rises $x
+        }
+    }
+    if {[llength $rises] < 3} {
+        error "$name: [llength $rises] ring rises after [expr {$::settled_after * 1e9}] ns"
+    }
+    set period [meas::free_period $rises 0 [expr {[llength $rises] - 1}]]
+    lappend open_runs [list $voltage $period]
+    puts [format "open_%d: %.4f V, %.2f MHz" [expr {[llength $open_runs] - 1}] $voltage [expr {1e-6 / $period}]]
+    return $period
 }
-set period_low [ring_period open_low.txt]
-set period_high [ring_period open_high.txt]
-set vlock [meas::lock_voltage $low $period_low $high $period_high 2.5e-9]
-puts [format "open_low_mhz = %.2f" [expr {1e-6 / $period_low}]]
-puts [format "open_high_mhz = %.2f" [expr {1e-6 / $period_high}]]
+set settled_after 15e-9
+
+# secant steps in frequency from two points, until the voltage moves by less than 5 mV; the
+# closed-loop run below takes out what is left
+set target [expr {$schedule::period / 8.0}]
+set open_runs {}
+open_period 0.8
+open_period 1.0
+for {set step 0} {$step < 2} {incr step} {
+    lassign [lindex $open_runs end-1] v0 p0
+    lassign [lindex $open_runs end] v1 p1
+    set estimate [meas::lock_voltage $v0 $p0 $v1 $p1 $target]
+    if {$estimate < 0.2 || $estimate > $::env(SIGNOFF_VDD) - 0.1} {
+        error "open-loop estimate $estimate V lies outside the control range"
+    }
+    if {$step > 0 && abs($estimate - $v1) < 5e-3} {
+        break
+    }
+    open_period [format %.5f $estimate]
+}
+set k8 [expr {abs(8 * ($p1 - $p0) / ($v1 - $v0))}]
+puts [format "open_loop_estimate_v = %.4f" $estimate]
+puts [format "k8_ns_per_v = %.3f" [expr {$k8 * 1e9}]]
+
+# closed loop from the estimate with a stop in every frame; the lock is the mean control
+# voltage over its last two frames
+set prelock_frames 6
+run prelock "closed loop from [format %.4f $estimate] V" [dict create vstart [format %.5f $estimate] \
+    tstop [format %.6e [expr {[schedule::ref_middle $prelock_frames] + 1e-9}]]] [deck_body settle]
+file rename -force settle.txt prelock.txt
+set table [meas::read_table prelock.txt]
+set vlock [meas::average [dict get $table time] [dict get $table vctrl] \
+    [schedule::ref_middle [expr {$prelock_frames - 2}]] [schedule::ref_middle $prelock_frames]]
 puts [format "vlock_v = %.4f" $vlock]
+puts [format "lock_search_mv = %.2f" [expr {($vlock - $estimate) * 1e3}]]
 
 # the bench from the locked voltage, or from 30 mV either side of it
 if {$bench eq "convert"} {
-    run convert "convert from [format %.4f $vlock] V" [dict create vstart [format %.5f $vlock]] [deck_body convert]
+    run convert "convert from [format %.4f $vlock] V" [dict create vstart [format %.5f $vlock] \
+        tstop [format %.6e [schedule::convert_end]]] [deck_body convert]
 } else {
+    # the two starts run side by side, each in its own folder because the deck writes settle.txt
+    set channels {}
     foreach {label offset} {above 0.03 below -0.03} {
+        file mkdir $label
+        file delete -force $label/tdc_logic
+        file link -symbolic $label/tdc_logic [file join $root build tdc_logic]
+        file copy -force .spiceinit $label
+        cd $label
         set start [format %.5f [expr {$vlock + $offset}]]
-        run settle_$label "settle from $start V" [dict create vstart $start] [deck_body settle]
-        file rename -force settle.txt settle_$label.txt
+        lappend channels $label [run_start settle "settle from $start V" [dict create vstart $start \
+            tstop [format %.6e [schedule::settle_end]]] [deck_body settle]]
+        cd $dir
+    }
+    foreach {label channel} $channels {
+        cd $label
+        run_finish settle $channel
+        cd $dir
+        file rename -force $label/settle.txt settle_$label.txt
     }
 }
 cd $root
+set ::vlock $vlock
 source [file join $root benches post $bench.tcl]

@@ -3,7 +3,7 @@ powerdown, supply current with enable low and the reference and stop running
 .include $ROOT/spice/mdll_core.spice
 .include $ROOT/spice/tdc_analog.spice
 .include $ROOT/spice/tdc.spice
-.model tdc_logic_bridge_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/tdc_logic"] delay=10p
+.model tdc_logic_bridge_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/tdc_logic"] delay=200p
 
 vvdd vdd 0 {vdd}
 ven en 0 0
@@ -12,6 +12,11 @@ vref ref_source 0 pulse(0 {vdd} 5n 0.625n 0.625n 9.375n 20n)
 rref ref_source ref 50
 vstop stop_source 0 pulse(0 {vdd} 12n 0.625n 0.625n 2n 20n)
 rstop stop_source stop 50
+
+* pad and protection capacitance of the two pins; 50 ohm straight onto a gate of a few fF
+* made ngspice stop with 'timestep too small' on the source's branch at an edge
+cpad_ref ref 0 0.5p
+cpad_stop stop 0 0.5p
 xtdc vdd 0 en rst_n ref stop code0 code1 code2 code3 code4 code5 valid tdc
 
 .control

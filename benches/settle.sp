@@ -1,14 +1,23 @@
 settle, the loop started away from its locked control voltage
+.include $ROOT/benches/include/settle_stop.inc
+
 vvdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
 
-* reference through 50 ohm, stop held low
+* reference and stop through 50 ohm, 0.5 ns from 10 to 90 %, a stop in every frame
 vref ref_source 0 pulse(0 {vdd} 5n 0.625n 0.625n 9.375n 20n)
 rref ref_source ref 50
-rstop 0 stop 50
+rstop stop_source stop 50
+
+* pad and protection capacitance of the two pins; 50 ohm straight onto a gate of a few fF
+* made ngspice stop with 'timestep too small' on the source's branch at an edge
+cpad_ref ref 0 0.5p
+cpad_stop stop 0 0.5p
 
 xtdc vdd 0 en rst_n ref stop code0 code1 code2 code3 code4 code5 valid tdc
+
+.csparam tstop={tstop}
 
 * start in reset at the given control voltage
 .ic v(xtdc.vctrl)={vstart} v(xtdc.arb0)=0 v(xtdc.arb1)=0 v(xtdc.arb2)=0 v(xtdc.arb3)=0
@@ -19,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(xtdc.xana.xcore.p0) v(xtdc.xana.refp) v(xtdc.vctrl)
-tran 10p 626n
+tran 10p $&tstop 0 20p
 let supply = v(vdd)
 let phase0 = v(xtdc.xana.xcore.p0)
 let refp = v(xtdc.xana.refp)

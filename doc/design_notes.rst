@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was designed, with its cause and
-the fix that was made. Figures are from ``signoff sim`` runs of the schematic.
+Each note records a failure met while the converter was designed, with its cause and
+the fix that was made. Figures are from ``signoff sim`` runs of the schematic unless a
+note says otherwise.
 
 Ring stage
 ----------
@@ -38,6 +39,27 @@ The loop nulls the reference tap against the phase 3 tap at the detector, so eve
 mismatch between those two minimum-size paths, the detector's input gates and the
 pump's source and sink copies (0.42 um devices in vtoi) becomes a static phase error.
 These devices must grow before the mismatch rows can close.
+
+**Equalizers on both branches slowed the ring by 13 %.** Equalizing the internal nodes of
+both branches of every stage loaded each phase node, of about 10 fF, with a channel and
+two more nodes, and the top frequency at ss_cold fell from 456 MHz to 396 MHz. Only the
+ring branch now carries equalizers, off in ring mode, because the reference branch's
+window closes at crossing 69 or later, when the node that it connects sits at the
+output's own level. With them the injected edge is 28.5 ps early at tt (``cell1``),
+against 66.7 ps without, still outside the 10 ps budget.
+
+**REF's falling edge still moved the ring through the starving lines.** With the mux's
+reference inputs gated by the window (Q or HOLD), REF's fall no longer reached cell 1,
+but it still switched the first replica stage and the detector's copies mid-frame, whose
+current steps kicked the shared PB and NB and moved ring edges by 23 ps at tt with the
+duty cycle. RC-filtered copies of PB and NB (about 9 kohm and 0.3 pF) for the replica
+stages brought this to 15 ps at tt, but it is 76 ps at ff_hot (``cell1``,
+``ring_duty_shift_ps``), because the filter slows the charge without removing it. The
+injected edge itself moves by 1.3 ps or less between duty cycles of 30 % and 70 %.
+
+**The cell 1 bench was trimmed on the launch frame.** Setting the reference period from
+the launch frame left the ring's own eighth edge 87 ps off the reference edge. The bench
+now takes the period from eight free ring periods.
 
 **The select edge came too late.** The select was first made with a tap gate, two NOR
 gates and an inverter after the phase 5 tap, which put the select edge only 120 ps
@@ -91,6 +113,39 @@ which leaves 16 ps.
 **The bias current was 28 % high.** The first resistor of the beta multiplier was too
 short. A length of 30 um gives 5.0 uA at tt.
 
+Bias
+----
+
+**The bias settled with the supply ramp rather than with its start-up.** Timed from the
+supply's 1.62 V crossing of a 10 us ramp, the bias current settled 1221 ns later at
+ff_hot (``bias_start``), because the beta multiplier with 1 um devices gained 8 % from
+1.62 V to 1.98 V and only reached its 2 % band near the end of the ramp. Longer p
+devices alone changed almost nothing, since the degenerated n side set the supply
+sensitivity. The n devices of the multiplier are now 8/4 and the p mirror 8/2, which
+brings the gain from 1.62 V to 1.98 V to about 3 %, and a p copy of the core current
+into a 2/1 diode makes NBIAS, so the converter's 2/1 mirrors keep their ratio. The ramp
+now settles 801 ns after the 1.62 V crossing at ff_hot and within 54 ns at tt. The
+mismatch spread of the current fell from 0.56 uA to 0.16 uA (sigma, five seeds at tt).
+
+**A supply ramp left the longer bias in a low-current state.** With the start-up latch
+sensing NBIAS, the kick ended as soon as the output copy carried a little current, while
+the core, too slow to follow at the low supply of the ramp, stayed at NCORE = 0.32 V and
+0.1 uA. The sense devices now watch the core's own gate (NCORE), so the kick lasts until
+the core itself conducts.
+
+**A strong kick overshot and slowed the start.** A 1/0.5 kick device and 16/4 p devices
+drove the current to 39 uA, from which it decayed over 300 ns on the large gates. The
+kick device is back at 0.42/1 and the p devices at 8/2, which gives 148 ns to 175 ns
+from enable at the three corners.
+
+**The bias bench passed with a dead bias.** Settling was judged in a band around the
+run's own final value, so a bias that never started (the start-up device left out)
+still printed a short settling time. A final current below half the designed 5 uA now
+returns the whole window as the settling time, and the planted fault
+``tests/faults/bias_no_startup.patch`` shows it: with the start-up device left out,
+``bias_start`` prints 2200 ns at tt, 1300 ns at ss_cold and 3018 ns at ff_hot, and a
+current of 0 uA.
+
 Power-down
 ----------
 
@@ -101,6 +156,40 @@ starving devices cut the leakage path.
 
 Logic
 -----
+
+**No coarse split fits 0.7 ns of clock-tree skew.** Each counter is read in a window of
+four crossings (1.25 ns), and the spread of clock-to-Q plus setup or hold between the
+slow and fast corners of sky130_fd_sc_hd (0.771 ns plus 0.281 ns at ss_100C_1v60,
+0.209 ns less 0.021 ns at ff_n40C_1v95) already takes 0.82 ns of it. The split is now B
+for f of 0 to 3 and A for f of 4 to 7, which reads every code right for a counter tree
+between 0.23 ns earlier and 0.20 ns later than the stop tree. The testbench cases beyond
+that (counter trees 0.7 ns late at the slow corner, the stop tree 0.7 ns late at the
+fast corner) are kept as listed misses, and the flow's delay constraints must hold the
+skew inside the window.
+
+**Counter B missed its first step at the slow corner.** Released from the launching
+edge, B needed 0.77 ns of clock-to-Q and 0.69 ns of removal time against 1.25 ns to its
+first edge at crossing 4. B is now released at the falling reference edge that arms the
+launch, and the parked ring gives phase 3 no rising edge in between.
+
+**The code latency has a floor.** A two-flop synchroniser, a registered decode and two
+clock-to-Q delays give 9.32 ns plus the stop tree at the slow corner, so the stop clock's
+insertion delay must stay under 0.68 ns for CODE to settle within 10 ns. A stop tree of
+0.7 ns gives 10.015 ns in the testbench and stays as a listed miss.
+
+**The majority filter misreads one bubble position.** A single low bubble two taps
+before the transition reads one code low. The testbench's bubble is three taps before
+it, as in the first cut, and the case is noted here rather than fixed.
+
+**Icarus 13 limits.** It stops with a segmentation fault on a queue passed as a task
+argument, cannot bind a parameter inside a ``{...}`` queue literal (``'{...}`` works),
+and reads the arguments of a forked task after the parent has moved on, so the
+testbench runs its checks in line.
+
+**TC fell on the edge that samples it.** With TC launched by counter B, it falls on the
+same CK_B edge at which the retime flip-flop samples it, and in co-simulation the bridge
+delays alone (about 45 ps) separated the two. The d_cosim output delay is now 200 ps,
+the fast corner's clock-to-Q of dfxtp_1, which is the case that threatens hold.
 
 **A 64-period hold-off left little room in the start-up bench.** The loop locks from a
 filter at VDD in about 400 ns at tt, so VALID is now held low for 48 reference periods
@@ -117,9 +206,30 @@ limit on the analog step was tried too, but with it the power-down and start-up 
 stopped with 'timestep too small' at the third reference edge (45 ns) while EN was low,
 so those two benches keep a 20 ps step.
 
+**Run time profile.** A 50 ns open-loop run of the whole converter at tt (the first cut's
+``open_loop`` deck with ``tran 10p 50n``, measured with ``rusage all`` on a loaded
+machine) took 98 s for 5190 timepoints and 16677 iterations: 62 s loading the devices,
+13 s factoring and 6 s solving. The default step limit of ``tran 10p`` (10 ps) set the
+timepoints, and ngspice had cut the truncation tolerance to 1 because of the XSPICE
+bridges. With ``xtrtol=7``, KLU and a 20 ps step limit the same run took 41 s for 2580
+timepoints and moved no ring period by more than 1 ps, so the benches use these
+settings. A 50 ps limit took 30 s but moved periods by up to 20 ps, trapezoidal
+integration saved only 10 %, and neither is used.
+
+**The lock search missed by tens of millivolts.** The first frame of an open-loop run with
+the logic still carries the ring's start-up, and its periods ranged over 180 ps. The search
+now runs the analog converter alone with the logic's pins held, the ring free, and the
+period taken after 15 ns, with secant steps in frequency, and then runs the closed loop
+for five frames from that estimate. The mean control voltage over the last two frames is
+the lock. On the first cut at tt the closed loop settled 2.5 mV to 3 mV above the
+open-loop estimate, and the convert run's stop frames then settled 0.1 mV to 0.2 mV from
+the lock (``lock_error_mv``).
+
 **The ss_cold conversion stops with 'timestep too small'.** With gear integration the
-closed-loop convert run at ss_cold stopped at 1.33 us on the reference source's branch,
-so that corner gives no codes yet.
+closed-loop convert run at ss_cold stopped at 1.33 us on the reference source's branch.
+The source drove 50 ohm straight onto a gate of a few femtofarads. Every bench now puts
+0.5 pF of pad and protection capacitance on REF and STOP, which moved no open-loop ring
+period by more than 0.3 ps at tt.
 
 **The open-loop lock search ran out of ring cycles.** At ss_cold and at three seeds the
 ring ran below 250 MHz at 0.75 V and gave only seven rising edges in the 36 ns window,

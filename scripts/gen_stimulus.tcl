@@ -15,20 +15,28 @@ proc write_source {path line points} {
     close $out
 }
 
+# enable steps of 100 ps from a list of {on off} intervals, off empty for the last
+proc enable_pwl {intervals} {
+    set edge 100e-12
+    set points {0 0}
+    foreach interval $intervals {
+        lassign $interval on off
+        lappend points [format %.6e $on] 0 [format %.6e [expr {$on + $edge}]] {{vdd}}
+        if {$off ne ""} {
+            lappend points [format %.6e $off] {{vdd}} [format %.6e [expr {$off + $edge}]] 0
+        }
+    }
+    return $points
+}
+
 set include [file join $root benches include]
-write_source [file join $include convert_stop.inc] "vstop stop_source 0" \
-    [schedule::stop_pwl [schedule::convert_stops]]
-write_source [file join $include startup_stop.inc] "vstop stop_source 0" \
-    [schedule::stop_pwl [schedule::startup_stops]]
+foreach {name stops} [list convert [schedule::convert_stops] settle [schedule::settle_stops] \
+        startup [schedule::startup_stops] restart [schedule::restart_stops]] {
+    write_source [file join $include ${name}_stop.inc] "vstop stop_source 0" [schedule::stop_pwl $stops]
+}
 
-# enable: on with the reference high, off, on again with the reference low
-lassign [schedule::startup_enables] first_on off second_on
-set edge 100e-12
-set points [list 0 0 [format %.6e $first_on] 0 [format %.6e [expr {$first_on + $edge}]] {{vdd}} \
-    [format %.6e $off] {{vdd}} [format %.6e [expr {$off + $edge}]] 0 \
-    [format %.6e $second_on] 0 [format %.6e [expr {$second_on + $edge}]] {{vdd}}]
+# start-up: reset tied to enable
+set points [enable_pwl [list [list [schedule::startup_enable] {}]]]
 write_source [file join $include startup_enable.inc] "ven en 0" $points
-
-# reset rises with the first enable and stays high
-set points [list 0 0 [format %.6e $first_on] 0 [format %.6e [expr {$first_on + $edge}]] {{vdd}}]
 write_source [file join $include startup_reset.inc] "vrst rst_n 0" $points
+write_source [file join $include restart_enable.inc] "ven en 0" [enable_pwl [schedule::restart_enables]]

@@ -285,6 +285,22 @@ proc meas::bits_to_code {values_msb_first vdd} {
     return $code
 }
 
+# time of the last crossing of level, either way, after t0 and at or before t1, or "" if none
+proc meas::last_change {t v level t0 t1} {
+    set t0 [number $t0 "start time"]
+    set t1 [number $t1 "end time"]
+    if {$t1 <= $t0} {
+        error "window $t0 to $t1 is empty"
+    }
+    set last ""
+    foreach x [crossings $t $v $level both] {
+        if {$x > $t0 && $x <= $t1} {
+            set last $x
+        }
+    }
+    return $last
+}
+
 # re-injection of the ring
 
 proc meas::first_rise_after {rise_times reference_times} {
@@ -365,6 +381,31 @@ proc meas::sign_changes {steps} {
     return $count
 }
 
+# loop gain a of e(n + 1) = (1 - a) e(n), the median over the steps larger than threshold
+proc meas::loop_gain {steps threshold} {
+    set steps [numbers $steps "steps"]
+    set threshold [number $threshold "threshold"]
+    set ratios {}
+    for {set i 1} {$i < [llength $steps]} {incr i} {
+        set previous [lindex $steps [expr {$i - 1}]]
+        if {abs($previous) > $threshold} {
+            lappend ratios [expr {[lindex $steps $i] / $previous}]
+        }
+    }
+    if {[llength $ratios] == 0} {
+        error "no step above $threshold to take the loop gain from"
+    }
+    set ratios [lsort -real $ratios]
+    set count [llength $ratios]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        set median [lindex $ratios $middle]
+    } else {
+        set median [expr {([lindex $ratios $middle] + [lindex $ratios [expr {$middle - 1}]]) / 2.0}]
+    }
+    return [expr {1.0 - $median}]
+}
+
 # frame checks
 
 proc meas::frames {starts codes valid expected} {
@@ -440,6 +481,29 @@ proc meas::free_period {rise_times first count} {
         }
     }
     return [expr {([lindex $rises [expr {$first + $count}]] - [lindex $rises $first]) / $count}]
+}
+
+# mean free period of each whole frame: the rises from one injected rise to the one before the
+# next, so neither the injected step nor a wait for the reference is counted
+proc meas::frame_periods {rise_times injected} {
+    set rises [numbers $rise_times "rise times"]
+    set injected [integers $injected "injected indices"]
+    set result {}
+    for {set k 1} {$k < [llength $injected]} {incr k} {
+        set first [lindex $injected [expr {$k - 1}]]
+        set last [expr {[lindex $injected $k] - 1}]
+        if {$first < 0 || $last >= [llength $rises]} {
+            error "injected index outside the rises"
+        }
+        if {$last - $first < 2} {
+            error "frame from rise $first holds fewer than two free periods"
+        }
+        lappend result [expr {([lindex $rises $last] - [lindex $rises $first]) / ($last - $first)}]
+    }
+    if {[llength $result] == 0} {
+        error "no whole frame between two injected rises"
+    }
+    return $result
 }
 
 # control voltage at which the period reaches target, linear in frequency between two runs

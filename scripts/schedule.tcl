@@ -1,7 +1,7 @@
 package require Tcl 8.6
 package provide schedule 1.0
 
-# Reference and stop timing shared by the stimulus generator and the post scripts.
+# Reference, stop and enable timing shared by the stimulus generator and the post scripts.
 # Every edge is a 0.625 ns linear ramp, which is 0.5 ns from 10 to 90 %.
 namespace eval schedule {
     variable period 20e-9
@@ -9,7 +9,9 @@ namespace eval schedule {
     variable ref_delay 5e-9
     variable ramp 0.625e-9
     variable stop_width 2e-9
-    variable settle_frames 6
+    variable stride 33
+    variable read_delay 10e-9
+    variable settle_frames 4
 }
 
 proc schedule::ref_middle {frame} {
@@ -24,14 +26,29 @@ proc schedule::stop_middle {frame code} {
     return [expr {[ref_middle $frame] + ($code + 0.5) * $lsb}]
 }
 
-# one stop a frame after the settling frames, code k = 27 n mod 64
+# stop n at code 33 n mod 64, so consecutive stops are 33 steps (10.3 ns) apart and the 64
+# centres take 33 frames after the settling frames
 proc schedule::convert_stops {} {
     variable settle_frames
+    variable stride
     set stops {}
     for {set n 0} {$n < 64} {incr n} {
-        lappend stops [list [expr {$settle_frames + $n}] [expr {(27 * $n) % 64}]]
+        set crossing [expr {$stride * $n}]
+        lappend stops [list [expr {$settle_frames + $crossing / 64}] [expr {$crossing % 64}]]
     }
     return $stops
+}
+
+# the code of a stop is read once, just before the next stop can move it
+proc schedule::read_time {frame code} {
+    variable read_delay
+    return [expr {[stop_middle $frame $code] + $read_delay}]
+}
+
+proc schedule::convert_end {} {
+    variable read_delay
+    set last [lindex [convert_stops] end]
+    return [expr {[stop_middle {*}$last] + $read_delay + 2e-9}]
 }
 
 # pwl points of a stop source from a list of {frame code}
@@ -49,44 +66,82 @@ proc schedule::stop_pwl {stops} {
     return $points
 }
 
-# one stop in every frame from first, count frames, codes in the same order
+# one stop in every frame from first for count frames, codes 33 n + 11 mod 64, so no two
+# stops come closer than 10.3 ns
 proc schedule::frame_stops {first count} {
+    variable stride
     set stops {}
     for {set n 0} {$n < $count} {incr n} {
-        lappend stops [list [expr {$first + $n}] [expr {(27 * $n + 11) % 64}]]
+        lappend stops [list [expr {$first + $n}] [expr {($stride * $n + 11) % 64}]]
     }
     return $stops
 }
 
-# start-up: enable rises with the reference high, then falls and rises again with the
-# reference low and reset held high; a stop in every frame while enabled
+# settle: 30 frames from each start, a stop in every frame
 namespace eval schedule {
-    variable startup_frames 54
-    variable first_enable_frame 2
-    variable second_enable_frame 61
+    variable settle_count 30
 }
 
-proc schedule::startup_enables {} {
-    variable startup_frames
-    variable first_enable_frame
-    variable second_enable_frame
-    variable period
-    set first_on [expr {[ref_middle $first_enable_frame] + 3e-9}]
-    set off [expr {[ref_middle [expr {$first_enable_frame + $startup_frames + 1}]] + 5e-9}]
-    set second_on [expr {[ref_middle $second_enable_frame] + 13e-9}]
-    return [list $first_on $off $second_on]
+proc schedule::settle_stops {} {
+    variable settle_count
+    return [frame_stops 1 [expr {$settle_count + 1}]]
+}
+
+proc schedule::settle_end {} {
+    variable settle_count
+    return [ref_middle [expr {$settle_count + 2}]]
+}
+
+# start-up: enable (with reset tied to it) rises with the reference high, a stop in every frame
+# of a window that ends 1.42 us after the enable; a first code later than that is reported as
+# beyond the window and fails, although the limit is 2 us, to keep the bench inside its CPU
+# budget at eight corners and seeds
+namespace eval schedule {
+    variable enable_frame 2
+    variable startup_frames 70
+}
+
+proc schedule::startup_enable {} {
+    variable enable_frame
+    return [expr {[ref_middle $enable_frame] + 3e-9}]
 }
 
 proc schedule::startup_stops {} {
+    variable enable_frame
     variable startup_frames
-    variable first_enable_frame
-    variable second_enable_frame
-    return [concat [frame_stops [expr {$first_enable_frame + 1}] $startup_frames] \
-        [frame_stops [expr {$second_enable_frame + 1}] $startup_frames]]
+    return [frame_stops [expr {$enable_frame + 1}] $startup_frames]
 }
 
 proc schedule::startup_end {} {
-    variable startup_frames
-    variable second_enable_frame
-    return [ref_middle [expr {$second_enable_frame + $startup_frames + 2}]]
+    return [expr {[read_time {*}[lindex [startup_stops] end]] + 1e-9}]
+}
+
+# restart: enable cycled with reset held high, rising once with the reference low and once with
+# it high, a stop in every frame while enabled
+namespace eval schedule {
+    variable restart_frames 58
+    variable restart_off_frames 3
+}
+
+# enable intervals {on off}, the last one open
+proc schedule::restart_enables {} {
+    variable restart_frames
+    variable restart_off_frames
+    set first_on [expr {[ref_middle 1] + 13e-9}]
+    set second [expr {1 + $restart_frames + $restart_off_frames}]
+    set first_off [expr {[ref_middle [expr {$second - $restart_off_frames}]] + 13e-9}]
+    set second_on [expr {[ref_middle $second] + 3e-9}]
+    return [list [list $first_on $first_off] [list $second_on {}]]
+}
+
+proc schedule::restart_stops {} {
+    variable restart_frames
+    variable restart_off_frames
+    set second [expr {1 + $restart_frames + $restart_off_frames}]
+    return [concat [frame_stops 2 [expr {$restart_frames - 1}]] \
+        [frame_stops [expr {$second + 1}] $restart_frames]]
+}
+
+proc schedule::restart_end {} {
+    return [expr {[read_time {*}[lindex [restart_stops] end]] + 1e-9}]
 }

@@ -27,6 +27,8 @@ ain [%vd(EN VSS) %vd(RST_N VSS) %vd(CK_A VSS) %vd(CK_B VSS) %vd(STOP_CK VSS) %vd
 
 * logic, most significant bit first on both vectors
 * The deck defines the model tdc_logic_bridge_cosim, because signoff expands $ROOT in the deck only.
+* Its delay is 200 ps, the fast corner's clock-to-Q of dfxtp_1, because TC falls on the CK_B edge
+* that the retime flip-flop samples it with, so the shortest delay is the one that threatens hold.
 alogic [d_en d_rst_n d_ck_a d_ck_b d_stop_ck d_ref_ck d_arb7 d_arb6 d_arb5 d_arb4 d_arb3 d_arb2 d_arb1 d_arb0]
 + [d_tc d_hold d_pfd_clr d_valid d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] tdc_logic_bridge_cosim
 

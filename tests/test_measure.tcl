@@ -139,6 +139,52 @@ test start_settle-5 {garbled samples are refused} -body {
     meas::start_settle $step_t {0 1 1 x 1 1 1 1 1 1 1} 0 0.1 1
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# last_change
+
+test last_change-1 {last crossing either way inside the window} -body {
+    list [near [meas::last_change $triangle_t $triangle_v 0.25 0 3] 2.25] \
+        [near [meas::last_change $triangle_t $triangle_v 0.25 0 4] 3.75] \
+        [near [meas::last_change $triangle_t $triangle_v 0.25 2.5 4] 3.75]
+} -result {1 1 1}
+
+test last_change-2 {no crossing inside the window} -body {
+    meas::last_change $triangle_t $triangle_v 0.25 0.3 1.7
+} -result {}
+
+test last_change-3 {empty window} -body {
+    meas::last_change $triangle_t $triangle_v 0.25 3 1
+} -returnCodes error -match glob -result {*is empty}
+
+test last_change-4 {garbled samples} -body {
+    meas::last_change $triangle_t {0 1 x 1 0} 0.25 0 4
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# loop_gain
+
+test loop_gain-1 {geometric decay gives its own gain, from either side} -body {
+    set down {}
+    set up {}
+    set e 300.0
+    for {set i 0} {$i < 8} {incr i} {
+        lappend down $e
+        lappend up [expr {-$e}]
+        set e [expr {$e * 0.7}]
+    }
+    list [near [meas::loop_gain $down 40] 0.3] [near [meas::loop_gain $up 40] 0.3]
+} -result {1 1}
+
+test loop_gain-2 {an overshooting loop reads above 1} -body {
+    near [meas::loop_gain {300 -150 75 -37.5 18.75} 20] 1.5
+} -result 1
+
+test loop_gain-3 {small steps are left out of the median} -body {
+    near [meas::loop_gain {300 150 75 5 -5 5 -5} 40] 0.5
+} -result 1
+
+test loop_gain-4 {no step above the threshold} -body {
+    meas::loop_gain {10 5 2} 40
+} -returnCodes error -match glob -result {no step above*}
+
 # phase_margin
 
 test phase_margin-1 {interpolates phase at the 0 dB crossing} -body {
@@ -282,11 +328,34 @@ test free_period-3 {rises out of order} -body {
     meas::free_period {0 3 2 1} 0 3
 } -returnCodes error -match glob -result {*increase*}
 
+test frame_periods-1 {frames of a fast ring that waits for the reference} -body {
+    # period 2, eight rises a frame, the injected rise 7 late after the wait
+    set rises {0 2 4 6 8 10 12 14 21 23 25 27 29 31 33 35 42 44}
+    near [meas::frame_periods $rises {0 8 16}] {2.0 2.0}
+} -result 1
+
+test frame_periods-2 {frames of a slow ring whose injected rise comes early} -body {
+    set rises {0 3 6 9 12 15 18 21 22 25 28 31 34 37 40 43 44}
+    near [meas::frame_periods $rises {0 8 16}] {3.0 3.0}
+} -result 1
+
+test frame_periods-3 {one injected rise gives no frame} -body {
+    meas::frame_periods {0 2 4 6} {0}
+} -returnCodes error -match glob -result {no whole frame*}
+
+test frame_periods-4 {an index past the data} -body {
+    meas::frame_periods {0 2 4 6} {0 9}
+} -returnCodes error -match glob -result {*outside the rises}
+
 test lock_voltage-1 {linear in frequency between the two runs} -body {
     # 200 MHz at 0.5 V and 600 MHz at 1.5 V, so 400 MHz at 1.0 V and 500 MHz at 1.25 V
     list [near [meas::lock_voltage 0.5 5e-9 1.5 [expr {1 / 600e6}] 2.5e-9] 1.0] \
         [near [meas::lock_voltage 0.5 5e-9 1.5 [expr {1 / 600e6}] 2e-9] 1.25]
 } -result {1 1}
+
+test lock_voltage-4 {a target outside the two points extrapolates on the same line} -body {
+    near [meas::lock_voltage 0.5 5e-9 1.0 [expr {1 / 400e6}] [expr {1 / 500e6}]] 1.25
+} -result 1
 
 test lock_voltage-2 {periods given the wrong way round} -body {
     meas::lock_voltage 0.5 [expr {1 / 600e6}] 1.5 5e-9 2.5e-9
@@ -365,7 +434,7 @@ test schedule-1 {stop centres sit half a step into their code} -body {
         [near [schedule::stop_middle 2 63] [expr {5.3125e-9 + 40e-9 + 63.5 * 312.5e-12}]]
 } -result {1 1}
 
-test schedule-2 {every code once, consecutive stops at least 5 ns apart} -body {
+test schedule-2 {every code once, consecutive stops at least 10 ns apart} -body {
     set stops [schedule::convert_stops]
     set codes [lsort -integer [lmap stop $stops {lindex $stop 1}]]
     set closest Inf
@@ -373,8 +442,50 @@ test schedule-2 {every code once, consecutive stops at least 5 ns apart} -body {
         set gap [expr {[schedule::stop_middle {*}[lindex $stops $i]] - [schedule::stop_middle {*}[lindex $stops [expr {$i - 1}]]]}]
         set closest [expr {min($closest, $gap)}]
     }
-    list [expr {$codes eq [lsort -integer [lmap k [lsearch -all [lrepeat 64 x] x] {set k}]]}] [expr {$closest >= 5e-9}]
+    list [expr {$codes eq [lsort -integer [lmap k [lsearch -all [lrepeat 64 x] x] {set k}]]}] \
+        [near $closest 10.3125e-9]
 } -result {1 1}
+
+test schedule-3 {frame stops stay 10 ns apart across the frame boundary} -body {
+    set stops [schedule::frame_stops 3 40]
+    set closest Inf
+    for {set i 1} {$i < 40} {incr i} {
+        set gap [expr {[schedule::stop_middle {*}[lindex $stops $i]] - [schedule::stop_middle {*}[lindex $stops [expr {$i - 1}]]]}]
+        set closest [expr {min($closest, $gap)}]
+    }
+    list [expr {$closest >= 10e-9}] [lindex $stops 0] [lindex $stops 1]
+} -result {1 {3 11} {4 44}}
+
+test schedule-4 {the code is read 10 ns after the stop, before the next one} -body {
+    set stops [schedule::convert_stops]
+    list [near [schedule::read_time {*}[lindex $stops 0]] [expr {[schedule::stop_middle {*}[lindex $stops 0]] + 10e-9}]] \
+        [expr {[schedule::read_time {*}[lindex $stops 0]] < [schedule::stop_middle {*}[lindex $stops 1]]}]
+} -result {1 1}
+
+test schedule-5 {the enable benches run past their last read, and not much longer} -body {
+    set result {}
+    foreach {deck end} [list startup [schedule::startup_end] restart [schedule::restart_end]] {
+        set channel [open [file join $here .. benches $deck.sp] r]
+        regexp -line {^\.param tstop=([0-9.]+)u$} [read $channel] -> tstop
+        close $channel
+        set tstop [expr {$tstop * 1e-6}]
+        lappend result [expr {$tstop >= $end && $tstop < $end + 5e-9}]
+    }
+    set result
+} -result {1 1}
+
+test schedule-6 {restart stops lie inside their enable intervals} -body {
+    lassign [schedule::restart_enables] first second
+    set inside 1
+    foreach stop [schedule::restart_stops] {
+        set middle [schedule::stop_middle {*}$stop]
+        set read [schedule::read_time {*}$stop]
+        if {!(($middle > [lindex $first 0] && $read < [lindex $first 1]) || $middle > [lindex $second 0])} {
+            set inside 0
+        }
+    }
+    set inside
+} -result 1
 
 # summary
 

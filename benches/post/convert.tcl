@@ -14,28 +14,40 @@ set t [column $table time]
 set supply [lindex [column $table supply] end]
 set half [expr {$supply / 2.0}]
 
-# codes, read 6.5 ns after each stop
+# codes, read just before the next stop, and the latency of the last bit to move
 set right 0
 set wrong {}
+set latency 0.0
 foreach stop [schedule::convert_stops] {
     lassign $stop frame code
-    set when [expr {[schedule::stop_middle $frame $code] + 6.5e-9}]
+    set middle [schedule::stop_middle $frame $code]
+    set when [schedule::read_time $frame $code]
     set bits {}
     foreach bit {5 4 3 2 1 0} {
         lappend bits [meas::value_at $t [column $table code$bit] $when]
     }
-    set read [meas::bits_to_code $bits $supply]
+    # a bit still switching at the read counts as a wrong code
+    if {[catch {meas::bits_to_code $bits $supply} read]} {
+        set read "undecided"
+    }
     if {$read == $code} {
         incr right
     } else {
         lappend wrong "$code:$read"
     }
+    foreach name {code0 code1 code2 code3 code4 code5 valid} {
+        set last [meas::last_change $t [column $table $name] $half $middle $when]
+        if {$last ne ""} {
+            set latency [expr {max($latency, $last - $middle)}]
+        }
+    }
 }
 
 # the stop frames
 set first_frame [lindex [schedule::convert_stops] 0 0]
+set last_frame [lindex [schedule::convert_stops] end 0]
 set start [schedule::ref_middle $first_frame]
-set end [schedule::ref_middle [expr {$first_frame + 64}]]
+set end [schedule::ref_middle [expr {$last_frame + 1}]]
 
 # re-injection step at cell 1, over the stop frames
 for {set p 0} {$p < 8} {incr p} {
@@ -96,8 +108,9 @@ foreach stop [schedule::convert_stops] {
     lappend offsets [expr {($position - $code - 0.5) * $schedule::lsb}]
 }
 
-# supply power over the stop frames
+# supply power over the stop frames, and where the loop settles against its start
 set current [meas::average $t [column $table current] $start $end]
+set settled [meas::average $t [column $table vctrl] $start $end]
 
 puts "codes_right = $right"
 if {[llength $wrong] > 0} {
@@ -106,6 +119,8 @@ if {[llength $wrong] > 0} {
 puts [format "reinjection_step_ps = %.2f" [expr {[meas::worst_abs $steps] * 1e12}]]
 puts [format "reinjection_mean_ps = %.2f" [expr {[tcl::mathop::+ {*}$steps] / [llength $steps] * 1e12}]]
 puts [format "power_mw = %.4f" [expr {-$current * $supply * 1e3}]]
+puts [format "code_latency_ns = %.3f" [expr {$latency * 1e9}]]
+puts [format "lock_error_mv = %.2f" [expr {($::vlock - $settled) * 1e3}]]
 puts [format "sel_rise_margin_ps = %.1f" [expr {$rise_margin * 1e12}]]
 puts [format "sel_fall_margin_ps = %.1f" [expr {$fall_margin * 1e12}]]
 puts [format "stop_clock_offset_mean_ps = %.1f" [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets] * 1e12}]]

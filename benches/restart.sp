@@ -1,0 +1,12 @@
+restart, enable cycled with reset held high, rising once with the reference low and once with it high
+.param tstop=2.4285u
+.include $ROOT/benches/include/restart_stop.inc
+.include $ROOT/benches/include/restart_enable.inc
+vrst rst_n 0 {vdd}
+.include $ROOT/spice/select.spice
+.include $ROOT/spice/mdll_core.spice
+.include $ROOT/spice/tdc_analog.spice
+.include $ROOT/spice/tdc.spice
+.model tdc_logic_bridge_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/tdc_logic"] delay=200p
+.include $ROOT/benches/include/enable_bench.inc
+.end
