@@ -5,7 +5,7 @@ RTL := rtl/tdc_logic.sv rtl/tdc_cosim.sv
 STIMULUS := $(foreach bench,convert settle startup restart,benches/include/$(bench)_stop.inc) \
     benches/include/startup_enable.inc benches/include/startup_reset.inc benches/include/restart_enable.inc
 
-.PHONY: all logic stimulus test unit signoff pending convert clean
+.PHONY: all logic stimulus test unit signoff pending convert layout clean
 
 all: logic stimulus
 
@@ -38,6 +38,23 @@ test: unit
 
 convert: all
 	$(SIGNOFF) sim signoff/tdc.toml convert --corner $(CORNER) --samples 0
+
+# drawn core, outside CI until the drawn ring can lock
+LAYOUT_CELLS := tap_gate tap_buffer retime_ff select delay_cell mdll_core
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds) build/layout/mdll_core_lvs.spice
+
+$(LAYOUT_CELLS:%=build/gds/%.gds) &: layout/mdll_core.tcl $(LAYOUT_CELLS:%=spice/%.spice)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/mdll_core.tcl </dev/null
+
+# the schematic's wire estimates, which LVS rejects as ideal elements
+build/layout/mdll_core_lvs.spice: spice/mdll_core.spice
+	mkdir -p build/layout
+	grep -v '^C' $< > $@
+
+doc/mdll_core_layout.png: build/gds/mdll_core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@ 1600
 
 clean:
 	rm -rf build
