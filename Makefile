@@ -5,7 +5,7 @@ RTL := rtl/tdc_logic.sv rtl/tdc_cosim.sv
 STIMULUS := $(foreach bench,convert settle startup restart,benches/include/$(bench)_stop.inc) \
     benches/include/startup_enable.inc benches/include/startup_reset.inc benches/include/restart_enable.inc
 
-.PHONY: all logic stimulus test unit signoff pending convert layout clean
+.PHONY: all logic stimulus test unit signoff pending convert crossings layout clean
 
 all: logic stimulus
 
@@ -38,6 +38,16 @@ test: unit
 
 convert: all
 	$(SIGNOFF) sim signoff/tdc.toml convert --corner $(CORNER) --samples 0
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ff_rc_high ss_rc_low
+CROSSING_BENCHES := bias_start cp_buffer pump ring_range powerdown
+
+crossings: all
+	mkdir -p build
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	done; done 2>&1 | tee build/crossings.log
 
 # drawn core, outside CI until the drawn ring can lock
 LAYOUT_CELLS := tap_gate tap_buffer retime_ff select delay_cell mdll_core

@@ -1,4 +1,4 @@
-charge pump buffer loop gain
+charge pump buffer with the real pump currents
 
 * vctrl at 0.4 v (sel=0), half the supply (sel=1) and 0.4 v below the supply (sel=2)
 .param sel=1
@@ -9,51 +9,67 @@ ven en 0 {vdd}
 vvc vctrl 0 {vc}
 
 xbias vdd 0 en nbias pbias bias
-.nodeset v(nbias)=0.7 v(pbias)={vdd - 1.2}
-
-* pump current 15 ua from ideal sources into unit diodes
-xpdio pcp pcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ipcp pcp 0 15u
-xndio ncp ncp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-incp vdd ncp 15u
-
-* idle switch states, both currents steered into the dummy node
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
+xvtoi vdd 0 en vctrl nbias pb nb ncp pcp vtoi
 
 * loop broken at the buffer's feedback input, closed for dc by the inductor
-xdut vdd 0 en up upb dn dnb ncp pcp nbias vctrl dummy fb charge_pump_core
-
-* the whole pump with its loop closed, for the buffer's offset
-xpump vdd 0 en up upb dn dnb ncp pcp nbias vctrl charge_pump
+* idle switch states, both currents steered into the dummy node
+vup iup 0 0
+vupb iupb 0 {vdd}
+vdn idn 0 0
+vdnb idnb 0 {vdd}
+xdut vdd 0 iup iupb idn idnb ncp pcp vctrl dummy fb charge_pump_core
 lbreak dummy fb 1e6
 cbreak fb inject 1
 vinject inject 0 dc 0 ac 1
 
-* bias check, one unit load with its drain at half the supply
-vmeas check 0 {vdd/2}
-xcheck check nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the whole pump on the loop filter, driven by the detector with the converter's edges
+* refx and fbx rise when the sources fall: together at 5 ns, then the reference 100 ps ahead,
+* the feedback 100 ps ahead, the reference 250 ps ahead and the feedback 250 ps ahead
+vref refsrc 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd}
++ 25n {vdd} 25.1n 0 30n 0 30.1n {vdd} 45.1n {vdd} 45.2n 0 50n 0 50.1n {vdd}
++ 65n {vdd} 65.1n 0 70n 0 70.1n {vdd} 85.25n {vdd} 85.35n 0 90n 0 90.1n {vdd})
+vfb fbsrc 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd}
++ 25.1n {vdd} 25.2n 0 30n 0 30.1n {vdd} 45n {vdd} 45.1n 0 50n 0 50.1n {vdd}
++ 65.25n {vdd} 65.35n 0 70n 0 70.1n {vdd} 85n {vdd} 85.1n 0 90n 0 90.1n {vdd})
+xgref vdd 0 refsrc refx tap_gate
+xgfb vdd 0 fbsrc fbx tap_gate
+vq q 0 {vdd}
+vclr clr 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+xpfd vdd 0 refx fbx q clr up upb dn dnb pfd
+xpump vdd 0 up upb dn dnb ncp pcp filt charge_pump
+xfilt vdd 0 en filt loop_filter
+.ic v(filt)={vc}
+btrack track 0 v=v(xpump.dummy)-v(filt)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+let tracking_mv = 0
 foreach run 0 1 2
   alterparam sel=$run
   reset
   op
-  let unit_ua = -i(vmeas)*1e6
-  let offset_mv = (v(xpump.dummy) - v(vctrl))*1e3
-  print unit_ua offset_mv
+  let offset_mv = (v(dummy) - v(vctrl))*1e3
+  print offset_mv
   ac dec 50 1k 10g
-  * return ratio, the signal fed back from the dummy node against the signal injected at fb, sign chosen
-  * so that the phase is 0 at dc
+  * return ratio, the signal fed back from the dummy node against the signal injected at fb,
+  * signed so that a negative feedback loop starts at 0 degrees
   let loop = -v(dummy)/v(fb)
   let mag_db = db(loop)
   let phase_deg = 180/pi*cph(loop)
   wrdata cp_buffer_{$run}.txt mag_db phase_deg
+  tran 10p 100n
+  meas tran high max v(track) from=4n to=100n
+  meas tran low min v(track) from=4n to=100n
+  let worst = 1e3*((high gt -low)*high + (high le -low)*(-low))
+  echo "tracking at run $run: $&worst mV"
+  let track = v(track)
+  wrdata track_{$run}.txt track
+  if worst gt tracking_mv
+    let tracking_mv = worst
+  end
 end
+print tracking_mv
 .endc
 .end

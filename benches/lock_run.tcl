@@ -107,9 +107,9 @@ set settled_after 15e-9
 # closed-loop run below takes out what is left
 set target [expr {$schedule::period / 8.0}]
 set open_runs {}
-open_period 0.8
-open_period 1.0
-for {set step 0} {$step < 2} {incr step} {
+open_period 0.7
+open_period 0.9
+for {set step 0} {$step < 3} {incr step} {
     lassign [lindex $open_runs end-1] v0 p0
     lassign [lindex $open_runs end] v1 p1
     set estimate [meas::lock_voltage $v0 $p0 $v1 $p1 $target]
@@ -125,15 +125,29 @@ set k8 [expr {abs(8 * ($p1 - $p0) / ($v1 - $v0))}]
 puts [format "open_loop_estimate_v = %.4f" $estimate]
 puts [format "k8_ns_per_v = %.3f" [expr {$k8 * 1e9}]]
 
-# closed loop from the estimate with a stop in every frame; the lock is the mean control
-# voltage over its last two frames
+# closed loop from the estimate with a stop in every frame, frame by frame means of the
+# control voltage; while the last frame still moves by more than 0.5 mV the loop runs again
+# from the geometric limit of its last three frames
 set prelock_frames 6
-run prelock "closed loop from [format %.4f $estimate] V" [dict create vstart [format %.5f $estimate] \
-    tstop [format %.6e [expr {[schedule::ref_middle $prelock_frames] + 1e-9}]]] [deck_body settle]
-file rename -force settle.txt prelock.txt
-set table [meas::read_table prelock.txt]
-set vlock [meas::average [dict get $table time] [dict get $table vctrl] \
-    [schedule::ref_middle [expr {$prelock_frames - 2}]] [schedule::ref_middle $prelock_frames]]
+set start $estimate
+for {set pass 0} {$pass < 3} {incr pass} {
+    run prelock_$pass "closed loop from [format %.4f $start] V" [dict create vstart [format %.5f $start] \
+        tstop [format %.6e [expr {[schedule::ref_middle $prelock_frames] + 1e-9}]]] [deck_body settle]
+    file rename -force settle.txt prelock_$pass.txt
+    set table [meas::read_table prelock_$pass.txt]
+    set means {}
+    for {set frame [expr {$prelock_frames - 3}]} {$frame < $prelock_frames} {incr frame} {
+        lappend means [meas::average [dict get $table time] [dict get $table vctrl] \
+            [schedule::ref_middle $frame] [schedule::ref_middle [expr {$frame + 1}]]]
+    }
+    lassign $means v1 v2 v3
+    set vlock [expr {($v2 + $v3) / 2.0}]
+    puts [format "prelock_%d: from %.4f V, last frames %.4f %.4f %.4f V" $pass $start $v1 $v2 $v3]
+    if {abs($v3 - $v2) < 0.5e-3} {
+        break
+    }
+    set start [meas::geometric_limit $v1 $v2 $v3]
+}
 puts [format "vlock_v = %.4f" $vlock]
 puts [format "lock_search_mv = %.2f" [expr {($vlock - $estimate) * 1e3}]]
 

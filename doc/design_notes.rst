@@ -146,6 +146,42 @@ returns the whole window as the settling time, and the planted fault
 ``bias_start`` prints 2200 ns at tt, 1300 ns at ss_cold and 3018 ns at ff_hot, and a
 current of 0 uA.
 
+Layout
+------
+
+**The drawn core is too slow to lock.** ``layout/mdll_core.tcl`` draws the five leaf cells
+and the core in one row over a routing channel, and every cell passes DRC and LVS
+(``signoff run`` on a design-time analog configuration, ``--only drc,lvs,pex``). Each
+phase wire is lengthened to the longest run (95.5 um) with VSS shields between the wires,
+which keeps the eight phase nodes within 2.8 % of each other, but at about 42 fF each
+against the 2 fF that the schematic estimates and about 8 fF of device load. The
+extracted ring runs at 122 MHz with VCTRL at 1.8 V at tt, against 742 MHz for the
+schematic without wire estimates, so the drawn core is not yet in the sign-off
+configuration. A compact floorplan with each stage's taps beside it and a folded ring,
+or ring devices sized for the drawn load, is needed. TAP5 also carries 22 fF against
+about 10 fF on the other taps, because the select sits next to cell 1.
+
+**A Tcl procedure named snap broke the device generator.** It replaced Magic's own
+``snap`` command, which the generator calls, and nothing was drawn. It is now
+``on_grid``.
+
+**A failed draw left the previous GDS behind.** Magic exits 0 on a script error, so the
+checks passed stale files. The script deletes its GDS files first and exits 1 on any
+error.
+
+**Small metal pieces broke the minimum area rules.** A gate tied to its rail leaves the
+generator's gate contact pad alone (met1.6), and short port stubs of the select were
+too small on metal 3. The pad is extended by 0.12 um and 0.3 um more room is left below
+the select's lowest track.
+
+**Vias and verticals broke enclosure and spacing rules.** Metal 3 pads around via2 at the
+VDD strap are now 0.38 um, and the verticals are drawn as wide as the pads, which removes
+0.1 um notches between adjacent tracks.
+
+**Shared guard rings got contacts twice.** Neighbours that share a ring side both drew
+contacts on it at different heights (licon.2). Only the right-hand device of a row keeps
+contacts there.
+
 Power-down
 ----------
 

@@ -166,3 +166,158 @@ against the circuit as built.
        counters to STOP_CK, and the co-simulation must use the routed delays. The
        item stands in ``signoff/pending``.
      - not built yet
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was reviewed against the revised plan, and the plan was
+reviewed once more. Each finding below has its fix, or the reason that it stands open,
+and the run that shows it. Figures are from the schematic. ``cell1``, ``pump`` and
+``ring_range`` are block benches run outside CI with ``signoff sim``; the others are the
+sign-off benches of ``signoff/tdc.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+LOOP_ROWS_R1_R2
+   * - R3
+     - The deselected ring branch of cell 1 shares the charge of an internal node onto
+       P0 at re-injection, so the injected edge came 67 ps early at tt (117 ps with
+       equal input slopes).
+     - high
+     - Equalizers driven by SEL and SELB tie the ring branch's internal nodes to the
+       output while it is deselected, present and off in cells 2 to 4. The edge is now
+       28.5 ps early at tt, 40.9 ps at ss_cold and 21.3 ps at ff_hot, still outside the
+       10 ps budget, and stands open.
+     - ``cell1``: ``cell1_asymmetry_ps``; convert: ``reinjection_step_ps``
+   * - R4
+     - The reference path carried 5 fF of wire and no arbiter inputs, and its edge was
+       slower than the ring's, about 31 ps at the detector.
+     - medium
+     - REFP and REFN carry a ring node's load (tap buffer, two idle arbiter inputs, a
+       second-level gate and the same wire estimate). The detector's reference comes
+       from a copy of the window stage held open, loaded as cell 1 is at re-injection.
+       Edges at the mux: 228 ps and 255 ps for the reference against 235 ps and 280 ps
+       for the ring (20 to 80 %, fall and rise, tt). The detector offset is 11.6 ps at
+       tt and 41.3 ps at ss_cold against 6 ps, and stands open.
+     - ``cell1``: ``ref_fall_ps``, ``ring_fall_ps``, ``detector_offset_ps``
+   * - R5
+     - REF's falling edge reached cell 1 at crossing 32 and moved P0 by 25 ps, at a
+       place that followed REF's duty cycle.
+     - medium
+     - The second replica stage passes REF only while the window is open (Q or HOLD,
+       crossings 60 to 68). Between duty cycles of 30 % and 70 % the injected edge moves
+       by 1.27 ps at tt, 0.54 ps at ss_cold and 0.70 ps at ff_hot. Other ring edges
+       still move by 15 ps at tt and 76 ps at ff_hot through the shared starving lines,
+       which stands open with R16.
+     - ``cell1``: ``duty_shift_ps``, ``ring_duty_shift_ps``
+LOOP_ROW_R6
+   * - R7
+     - ``bias_start`` passed with the start-up device removed, because settling was
+       judged against the run's own final value, and the ramp case was timed from the
+       ramp's end.
+     - high
+     - A final current below half the designed 5 uA gives the whole window as the
+       settling time, and the ramp is timed from the supply's 1.62 V crossing. The bias
+       was redesigned for the ramp case (design notes, "Bias").
+     - ``bias_start``: ``settle_ns``, ``bias_ua``; fault ``bias_no_startup``
+   * - R8
+     - The lock search missed by 23 mV at tt and about 40 mV at ss_cold, so convert did
+       not start locked and settle's starts were not 30 mV either side.
+     - high
+     - Secant steps on the free-running ring's period, then five closed-loop frames from
+       the estimate, whose mean control voltage is the lock. convert prints
+       ``lock_error_mv`` and settle ``start_above_mv`` and ``start_below_mv``, each held
+       by a project row (3 mV, and 27 mV to 33 mV).
+     - convert: ``lock_error_mv``; settle: ``start_above_mv``, ``start_below_mv``
+   * - R9
+     - At the slow corner counter A read for f of 2 to 5 was stale, so code 2 read 58.
+     - high
+     - The split is B for f of 0 to 3 and A for f of 4 to 7, with 0.198 ns of margin at
+       the slow corner and 0.230 ns at the fast corner, which allows a counter tree
+       between 0.23 ns earlier and 0.20 ns later than the stop tree. Cases with 0.7 ns
+       of skew stay listed misses until the flow constrains the trees.
+     - ``tests/run_logic.tcl`` with Liberty delays at both corners and tree cases
+   * - R10
+     - A stop at code 63 was seen a period late, so VALID fell while CODE held a right
+       conversion.
+     - high
+     - A conversion belongs to the current or the previous frame by its coarse count
+       against counter A, decided in the CK_A domain.
+     - ``tests/run_logic.tcl``: code 63 followed by a missing stop
+   * - R11
+     - CODE still moved 6.6 ns after the stop, after the next stop that 5 ns allowed.
+     - medium
+     - STOP comes at least 10 ns after the previous one and CODE settles within 10 ns.
+       convert takes the centres as k = 33 n mod 64 (10.3 ns apart), reads each code
+       10 ns after its stop and prints the latency.
+     - convert: ``code_latency_ns``; ``tests/run_logic.tcl`` stop sweep
+   * - R12
+     - TC left the logic 1.66 ns after CK_A at the slow corner, so phase 3 could miss it,
+       and the decode needed 3.25 ns against one CK_A period.
+     - medium
+     - TC is launched by counter B (crossings 52 to 60), and the decode runs one edge
+       after its registered inputs.
+     - ``tests/run_logic.tcl`` TC checks; convert: select margins
+   * - R13
+     - EN tied to RST_N rising with REF high launched the ring mid-period.
+     - low
+     - The ring is launched only by a rising reference edge after a falling one seen
+       since reset.
+     - startup (EN rising with REF high); restart (EN cycled with RST_N high, REF low and
+       high); ``tests/run_logic.tcl``
+LOOP_ROW_R14
+   * - R15
+     - The first cut took about 11.5 CPU minutes a simulated microsecond, 480 CPU minutes
+       in all and 58 minutes on eight cores.
+     - medium
+     - KLU, ``xtrtol=7`` and a 20 ps step limit (2.4 times less CPU on an open-loop run,
+       no period moved by more than 1 ps), convert in 33 stop frames instead of 64,
+       startup with one enable, the restart at tt alone, and a lock search on the
+       analog part alone. The whole run still exceeds 240 CPU minutes and stands open.
+     - README, bench table and run time
+   * - R16
+     - The step followed the stop's place in the frame, from -97 ps to +14 ps at tt.
+     - high
+     - Not fixed. Block runs show one stop clock edge moving the next ring edges by
+       9.4 ps at tt and 47.8 ps at ff_hot through the shared starving lines, even with
+       the replica stages on filtered copies of PB and NB.
+     - ``cell1``: ``stop_shift_ps``; convert: ``reinjection_step_ps``
+   * - P1
+     - The step's own budget added up to 75 ps against the 40 ps that the code budget
+       gives it.
+     - high
+     - The step's budget is cell 1 10 ps, pump 8 ps, reference path 6 ps, disturbance
+       6 ps and mismatch 10 ps (3 sigma).
+     - convert: ``codes_right`` and ``reinjection_step_ps``
+   * - P2
+     - A detector reference taken before the window gate, or gated by it, runs the loop
+       away from a start below lock.
+     - high
+     - The detector's reference passes a copy of the window stage held open, with the
+       same load.
+     - ``cell1``: ``detector_offset_ps``; settle from 30 mV below
+   * - P3
+     - With 8 ns between stops CODE settled after the next stop at the slow corner.
+     - medium
+     - 10 ns between stops, CODE settled within 10 ns, k = 33 n mod 64.
+     - convert: ``code_latency_ns``
+   * - P4
+     - A settling band around the designed current fails a bias that starts at the outer
+       corners.
+     - high
+     - The 2 % band is around the run's own final current, and a final current below
+       half the designed one fails separately.
+     - ``bias_start``
+   * - P5
+     - startup with two starts, convert and settle came to about 420 CPU minutes.
+     - medium
+     - The EN-cycled restart is its own bench at tt, and startup keeps one start with a
+       1.42 us window.
+     - README, bench table

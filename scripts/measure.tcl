@@ -237,6 +237,13 @@ proc meas::phase_margin {f mag_db ph_deg} {
         }
     }
 
+    # negative feedback starts between 0 and -90 degrees (finite gain or an integrator); a loop
+    # that starts near 180 degrees feeds back positively, and the margin below would read 180
+    # degrees more than it is
+    if {abs([lindex $ph_deg 0]) > 135.0} {
+        error "loop phase starts at [lindex $ph_deg 0] degrees, not near 0: the feedback is positive"
+    }
+
     # unwrap the phase
     set unwrapped [list [lindex $ph_deg 0]]
     set offset 0.0
@@ -521,6 +528,20 @@ proc meas::lock_voltage {v_low period_low v_high period_high target} {
         error "frequency does not rise with the control voltage ($f_low Hz at $v_low V, $f_high Hz at $v_high V)"
     }
     return [expr {$v_low + (1.0 / $target - $f_low) / ($f_high - $f_low) * ($v_high - $v_low)}]
+}
+
+# limit of a geometric sequence from three successive values (Aitken); a sequence that does
+# not shrink, or turns, gives the last value
+proc meas::geometric_limit {v1 v2 v3} {
+    set v1 [number $v1 "first value"]
+    set v2 [number $v2 "second value"]
+    set v3 [number $v3 "third value"]
+    set d1 [expr {$v2 - $v1}]
+    set d2 [expr {$v3 - $v2}]
+    if {$d1 == 0 || $d2 / $d1 <= 0 || $d2 / $d1 >= 1} {
+        return $v3
+    }
+    return [expr {$v3 + $d2 * $d2 / ($d1 - $d2)}]
 }
 
 # time-weighted mean of v between t0 and t1 (trapezoids, ends interpolated)

@@ -10,6 +10,14 @@ XPB1 XB1 SELB VP1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XPE1 OUTP BN XB1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; reference data, same as ring data
 XNE1 OUTP BN YB1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; reference data, same as ring data
 XNB1 YB1 SEL VN1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reference branch enable
+* While the reference is selected, the ring branch's inner node is tied to the output, because
+* left at the starved rail it shares its charge onto the output when p3 falls at re-injection.
+* SEL rises with the reference edge, not before it, so the reference branch's inner node can meet
+* the output before its enable turns on; left floating near the starved rail it sped the injected
+* edge up. In ring mode it is held at the far rail, off the output, which costs the ring no load.
+XQA1 XA1 SEL OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; equalizer, minimum
+XTB1 XB1 BN ZB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ring mode tie, minimum
+XTC1 ZB1 SELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ring mode tie, minimum
 
 * outn half, driven by the p inputs
 XSP2 VP2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; starver, 6x the vtoi reference device
@@ -22,6 +30,9 @@ XPB2 XB2 SELB VP2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XPE2 OUTN BP XB2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; reference data
 XNE2 OUTN BP YB2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; reference data
 XNB2 YB2 SEL VN2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reference branch enable
+XQA2 YA2 SELB OUTN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; equalizer, minimum
+XTB2 YB2 BP ZB2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ring mode tie, minimum
+XTC2 ZB2 SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ring mode tie, minimum
 
 * cross-coupled pair keeps outp and outn complementary
 * it sits on the starved rails so its strength tracks the control current
@@ -40,6 +51,4 @@ XCL1 OUTN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XCL2 OUTP VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load dummy, always off
 XCL3 OUTP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp low
 XCL4 OUTN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load dummy, always off
-CW1 OUTP VSS 2f ; wire to next cell and tap
-CW2 OUTN VSS 2f ; wire to next cell and tap
 .ends delay_cell

@@ -186,6 +186,11 @@ test loop_gain-4 {no step above the threshold} -body {
 } -returnCodes error -match glob -result {no step above*}
 
 # phase_margin
+test phase_margin-start {a loop whose phase starts near 180 degrees feeds back positively} -body {
+    list [catch {meas::phase_margin {1 10 100 1000} {20 10 -5 -20} {180 170 150 120}} message] \
+        [string match "*feedback is positive" $message] \
+        [catch {meas::phase_margin {1 10 100 1000} {20 10 -5 -20} {-178 -185 -200 -230}}]
+} -result {1 1 1}
 
 test phase_margin-1 {interpolates phase at the 0 dB crossing} -body {
     near [meas::phase_margin {1 10 100 1000} {20 10 -10 -30} {-90 -100 -140 -170}] 60
@@ -346,6 +351,20 @@ test frame_periods-3 {one injected rise gives no frame} -body {
 test frame_periods-4 {an index past the data} -body {
     meas::frame_periods {0 2 4 6} {0 9}
 } -returnCodes error -match glob -result {*outside the rises}
+
+test geometric_limit-1 {a geometric approach from either side} -body {
+    list [near [meas::geometric_limit 0.8 0.77 0.749] 0.7 1e-6] \
+        [near [meas::geometric_limit 0.6 0.65 0.68] 0.725 1e-6]
+} -result {1 1}
+
+test geometric_limit-2 {a turning or growing sequence keeps its last value} -body {
+    list [meas::geometric_limit 0.7 0.71 0.705] [meas::geometric_limit 0.7 0.71 0.73] \
+        [meas::geometric_limit 0.7 0.7 0.7]
+} -result {0.705 0.73 0.7}
+
+test geometric_limit-3 {garbled value} -body {
+    meas::geometric_limit 0.7 x 0.71
+} -returnCodes error -match glob -result {*not a finite number*}
 
 test lock_voltage-1 {linear in frequency between the two runs} -body {
     # 200 MHz at 0.5 V and 600 MHz at 1.5 V, so 400 MHz at 1.0 V and 500 MHz at 1.25 V

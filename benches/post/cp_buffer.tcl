@@ -12,7 +12,12 @@ foreach run {0 1 2} {
     }
     set f [dict get $table frequency]
     set mag [dict get $table mag_db]
-    set margin [meas::phase_margin $f $mag [dict get $table phase_deg]]
+    set phase [dict get $table phase_deg]
+
+    if {[lindex $mag 0] <= 0} {
+        error "run $run: loop gain at [lindex $f 0] Hz is [lindex $mag 0] dB, no loop to judge"
+    }
+    set margin [meas::phase_margin $f $mag $phase]
 
     # unity-gain frequency, interpolated in log f
     set logf {}
