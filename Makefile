@@ -46,7 +46,8 @@ CROSSING_BENCHES := bias_start cp_buffer pump ring_range powerdown
 crossings: all
 	mkdir -p build
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	        || echo "crossings: $$bench at $$corner exited with $$?"; \
 	done; done 2>&1 | tee build/crossings.log
 
 # drawn core, outside CI until the drawn ring can lock

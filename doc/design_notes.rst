@@ -81,6 +81,43 @@ inverters and the aperture scale with gate delay over the corners.
 Control and pump
 ----------------
 
+**Mirror copies of other widths carried other currents.** A first new vtoi copied NCP into
+PB with an 8/0.5 device against a 1/0.5 diode, and PB carried 2.3 times the NB current,
+because devices of other widths fall into other model bins. Every copy is now a repeated
+unit of one size.
+
+**The transconductor ran out of headroom.** The p mirror diode needed 1.0 V to 1.1 V of Vsg,
+which put the transconductor in triode and capped the control current near 30 uA at tt.
+The mirror now uses low-threshold p devices and the transconductor works into that diode
+(PG) rather than into PB, which eight n units sink, so PB can come down to about 0.2 V
+at ss_cold.
+
+**The ring ran at 886 MHz at ff_hot.** With a linear transconductor the ring passed the
+800 MHz limit with VCTRL at VDD. A limiter from the bias in series with the degeneration
+brings it to 792 MHz (``ring_range``). It is a soft limit, so it also lowers K8 near the
+ss_cold lock, where the loop gain is about 0.08 (hand, from ``ring_range`` and ``pump``).
+
+**The low-threshold mirror leaked in power-down.** Its units leaked 0.69 uA at ff_hot into
+the clamped NB. They now sit on their own rail, cut while EN is low, and vtoi leaks
+43 nA (a design-time deck, not a project bench).
+
+**The pump sources lost headroom at the top.** At VDD - 0.4 V the p sources left
+saturation and the source to sink ratio fell to 0.83 at tt. With the current limit it is
+0.979 at tt but 0.924 at ff_hot.
+
+**The pump buffer had 136 mV of offset at the top.** Standard-threshold p loads left the n
+pair's drain at 0.8 V with its gate at 1.4 V. Low-threshold loads and p pair, with longer
+devices, bring the static offset to 13 mV at tt, and the switching error to 21 mV at tt
+and 35 mV at ff_hot at VDD - 0.4 V (``cp_buffer``).
+
+**The detector's reset loop overlapped UP and DN for 477 ps.** A seven-gate reset loop is
+now one OAI gate on UB and DB, which gives 194 ps at tt, still above 150 ps. A direct
+pull-up of UB from the reset was slower, because it fights the n path until UA falls.
+
+**A free-running ring stayed parked.** In the block benches the retime flip-flop came up
+with Q high, so SEL followed W and froze the ring. The benches set Q and its latch nodes
+low and launch the ring with a HOLD pulse.
+
 **Acquisition from VDD is slow at ss_cold.** In power-down the filter is pulled to VDD,
 and at ss_cold the ring gains little frequency above the locked voltage (1.085 V),
 because the V-to-I stage runs out of headroom there. Each frame then gives only about

@@ -185,7 +185,30 @@ sign-off benches of ``signoff/tdc.toml``.
      - Severity
      - Fix
      - Covered by
-LOOP_ROWS_R1_R2
+   * - R1
+     - The pump's source current was 17 % below its sink current at tt, because the
+       two copies of the control current differed in length, and small copies gave
+       about 14 % sigma of the ratio (hand).
+     - high
+     - Source and sink copy the one reference NCP through identical units (n 1/4, p
+       3/3, seven a side). From the kit's slopes and gm/id at lock the ratio varies by
+       about 1.8 % sigma (hand, beside the devices). The ratio over VCTRL from 0.4 V to
+       VDD - 0.4 V is 0.965 to 1.004 at tt, 0.966 to 0.999 at ss_cold and 0.924 to
+       0.992 at ff_hot, where the p sources lose headroom at the top. The overlap of UP
+       and DN is 194 ps at tt, 309 ps at ss_cold and 135 ps at ff_hot against 150 ps,
+       and stands open.
+     - ``pump``: ``ratio_min``, ``ratio_max``, ``icp_ua``, ``overlap_ps``
+   * - R2
+     - The pump buffer held its node 79 mV to 167 mV below VCTRL, with tails of about
+       2.5 uA, and ``cp_buffer`` drove ideal 15 uA sources.
+     - high
+     - Tails of four pump units each (about half the pump current), longer input
+       pairs, low-threshold loads and 1 pF on the node. ``cp_buffer`` now runs the real
+       detector, pump and vtoi currents. The node tracks within 5 mV to 12 mV near
+       mid-rail, but 21 mV at tt and 35 mV at ff_hot at VDD - 0.4 V, so the 10 mV row
+       stands open.
+     - ``cp_buffer``: ``tracking_mv``, ``phase_margin_deg`` (87.5, 89.0 and 86.3
+       degrees)
    * - R3
      - The deselected ring branch of cell 1 shares the charge of an internal node onto
        P0 at re-injection, so the injected edge came 67 ps early at tt (117 ps with
@@ -217,7 +240,19 @@ LOOP_ROWS_R1_R2
        still move by 15 ps at tt and 76 ps at ff_hot through the shared starving lines,
        which stands open with R16.
      - ``cell1``: ``duty_shift_ps``, ``ring_duty_shift_ps``
-LOOP_ROW_R6
+   * - R6
+     - The top of the control range collapsed: the p diode needed 1.23 V of Vsg at 11 uA,
+       and the ring reached 444 MHz at ss_cold with VCTRL at VDD.
+     - high
+     - The transconductor works into a low-threshold p diode, eight repeated mirror
+       units make the control current, PB is sunk by eight n units, and a limiter from
+       the bias keeps the ring below 800 MHz at ff_hot. The ring runs at 155, 104 and
+       250 MHz at 0.4 V, 616, 432 and 789 MHz at VDD - 0.4 V, and locks at 0.70, 0.94
+       and 0.58 V (tt, ss_cold, ff_hot). The ring stage itself tops out near 457 MHz at
+       ss_cold, so the 500 MHz mark and a loop gain of 0.15 there (0.08 by hand) stay
+       open.
+     - ``ring_range``: ``f_low_mhz``, ``f_high_mhz``, ``f_vdd_mhz``,
+       ``vlock_headroom_v``; settle: ``a``
    * - R7
      - ``bias_start`` passed with the start-up device removed, because settling was
        judged against the run's own final value, and the ramp case was timed from the
@@ -272,7 +307,16 @@ LOOP_ROW_R6
        since reset.
      - startup (EN rising with REF high); restart (EN cycled with RST_N high, REF low and
        high); ``tests/run_logic.tcl``
-LOOP_ROW_R14
+   * - R14
+     - Figures that coverage relied on were judged by no row; ``phase_margin`` read a
+       loop with positive feedback as 310 degrees; settle ran without stops.
+     - medium
+     - Project rows in ``signoff/tdc.toml`` for valid_wrong, the bias current, the code
+       latency, the select margins, the buffer's tracking, the lock premise and the
+       loop gain. ``meas::phase_margin`` refuses a loop whose phase starts beyond 135
+       degrees, and swapping the buffer's inputs by hand stops ``cp_buffer``. settle has
+       a stop in every frame.
+     - ``tests/test_measure.tcl`` (phase_margin-start); the project rows
    * - R15
      - The first cut took about 11.5 CPU minutes a simulated microsecond, 480 CPU minutes
        in all and 58 minutes on eight cores.

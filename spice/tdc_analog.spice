@@ -82,16 +82,14 @@ XCORE VDD VSS EN REFP REFN PB NB TC HOLD TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7
 + mdll_core
 
 * stop path, the same replica stages and one tap buffer ahead of the tree
-* two extra inverters centre the codes, because the stop clock otherwise lands 165 ps
-* early among the tap crossings at tt, less the arbiter's 97 ps aperture
+* The two inverters that once centred the codes are gone, because with the replica stages on
+* filtered starving lines the stop clock came about 150 ps late and codes 47 and 63 read high.
 * filtered starving lines of their own, so a stop kicks neither the ring nor the reference
 XSFP PB PBS VSS sky130_fd_pr__res_high_po w=0.35 l=10 ; about 9 kohm
 XSFN NB NBS VSS sky130_fd_pr__res_high_po w=0.35 l=10 ; about 9 kohm
 XSCP PBS VDD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 0.3 pf of gate
 XSCN NBS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 0.3 pf of gate
-XSRX VDD VSS EN STOP SRX edge_rx
-XSD1 VDD VSS SRX SD1 tap_gate
-XSD2 VDD VSS SD1 SIN tap_gate
+XSRX VDD VSS EN STOP SIN edge_rx
 XSINV VDD VSS SIN SINB tap_gate
 XS1 VDD VSS EN SIN SINB VSS VDD VSS VDD PBS NBS S1P S1N delay_cell
 XS1TP VDD VSS S1P S1TP tap_buffer
@@ -101,7 +99,6 @@ XS2TP VDD VSS S2P S2TP tap_buffer
 XS2TN VDD VSS S2N S2TN tap_buffer
 XS2GN VDD VSS S2TN S2GN tap_gate
 XTREE VDD VSS S2TP STOPCK stop_tree
-CSW1 SD1 VSS 2f
 CSW2 SIN VSS 2f
 CSW3 SINB VSS 2f
 CSW4 S1P VSS 2f
