@@ -490,29 +490,6 @@ proc meas::free_period {rise_times first count} {
     return [expr {([lindex $rises [expr {$first + $count}]] - [lindex $rises $first]) / $count}]
 }
 
-# mean free period of each whole frame: the rises from one injected rise to the one before the
-# next, so neither the injected step nor a wait for the reference is counted
-proc meas::frame_periods {rise_times injected} {
-    set rises [numbers $rise_times "rise times"]
-    set injected [integers $injected "injected indices"]
-    set result {}
-    for {set k 1} {$k < [llength $injected]} {incr k} {
-        set first [lindex $injected [expr {$k - 1}]]
-        set last [expr {[lindex $injected $k] - 1}]
-        if {$first < 0 || $last >= [llength $rises]} {
-            error "injected index outside the rises"
-        }
-        if {$last - $first < 2} {
-            error "frame from rise $first holds fewer than two free periods"
-        }
-        lappend result [expr {([lindex $rises $last] - [lindex $rises $first]) / ($last - $first)}]
-    }
-    if {[llength $result] == 0} {
-        error "no whole frame between two injected rises"
-    }
-    return $result
-}
-
 # control voltage at which the period reaches target, linear in frequency between two runs
 proc meas::lock_voltage {v_low period_low v_high period_high target} {
     foreach {name value} [list "low voltage" $v_low "low period" $period_low "high voltage" $v_high \

@@ -333,25 +333,6 @@ test free_period-3 {rises out of order} -body {
     meas::free_period {0 3 2 1} 0 3
 } -returnCodes error -match glob -result {*increase*}
 
-test frame_periods-1 {frames of a fast ring that waits for the reference} -body {
-    # period 2, eight rises a frame, the injected rise 7 late after the wait
-    set rises {0 2 4 6 8 10 12 14 21 23 25 27 29 31 33 35 42 44}
-    near [meas::frame_periods $rises {0 8 16}] {2.0 2.0}
-} -result 1
-
-test frame_periods-2 {frames of a slow ring whose injected rise comes early} -body {
-    set rises {0 3 6 9 12 15 18 21 22 25 28 31 34 37 40 43 44}
-    near [meas::frame_periods $rises {0 8 16}] {3.0 3.0}
-} -result 1
-
-test frame_periods-3 {one injected rise gives no frame} -body {
-    meas::frame_periods {0 2 4 6} {0}
-} -returnCodes error -match glob -result {no whole frame*}
-
-test frame_periods-4 {an index past the data} -body {
-    meas::frame_periods {0 2 4 6} {0 9}
-} -returnCodes error -match glob -result {*outside the rises}
-
 test geometric_limit-1 {a geometric approach from either side} -body {
     list [near [meas::geometric_limit 0.8 0.77 0.749] 0.7 1e-6] \
         [near [meas::geometric_limit 0.6 0.65 0.68] 0.725 1e-6]
