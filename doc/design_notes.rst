@@ -323,3 +323,17 @@ integration (``[spice]`` in ``signoff/tdc.toml``).
 **The bench could not break the buffer loop.** The buffer's feedback input and its
 output were one net inside ``charge_pump``. The pump is now a wrapper around a private
 core with the feedback input as a port, and cp_buffer drives that port.
+
+Run time
+--------
+
+The clean-clone CI run of 2026-12-22 (commit f76ed60) ran the converter benches bench by
+bench on eight cores: convert at the three corners and five seeds took about 35 minutes,
+settle about 28 minutes, and start-up had not finished 95 minutes after the start, with
+the 2.43 us restart run still to come, so that run would not end within CI's
+120 minutes. A 150 ns start-up profile at tt (schematic) gave 923 devices, 5004
+equations, 7695 timepoints (all at the 20 ps step cap), 2.9 iterations a point and 73 %
+of the time in device evaluation. Without the step cap the same run stopped with
+'timestep too small' at 45 ns on the supply branch, so the cap stays. The benches are now
+listed longest first, so that restart and start-up no longer trail the run; this moves no
+figure. The cut to 240 CPU minutes is still open (signoff_runtime in signoff/pending).

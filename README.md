@@ -34,42 +34,40 @@ is SystemVerilog in `rtl/`, co-simulated in ngspice through d_cosim and Icarus.
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | EN | input | high converts, low powers down |
 | RST_N | input | low resets the counters, encoder, select and VALID and parks the ring on the reference; may be tied to EN |
-| REF | input | 50 MHz reference, its rising edge is time zero |
-| STOP | input | its rising edge is measured, at most one per period and 5 ns or more after the previous one |
-| CODE[5:0] | output | code of the last conversion, presented within 5 ns of the stop |
-| VALID | output | high while CODE holds a conversion of the current or previous period, low for 48 periods after reset and after a period without a stop |
+| REF | input | 50 MHz reference, its rising edge is time zero; after reset or EN rising, the ring launches on the first rising edge that follows a falling one |
+| STOP | input | its rising edge is measured, 10 ns or more after the previous stop |
+| CODE[5:0] | output | code of the last conversion, settled within 10 ns of the stop |
+| VALID | output | high while CODE holds a conversion of the current or previous period; low for 48 reference periods from the launch after reset or EN rising, and after a period without a stop |
 
 Code k holds for a stop between k x 312.5 ps and (k + 1) x 312.5 ps after REF, both at
 their 50 % crossing at the pins.
 
 ## Results
 
-Schematic figures (no layout is drawn yet). Convert, settle, bias start-up, the pump
-buffer and power are from the CI command `make test` (`signoff run signoff/tdc.toml`)
-on 2026-12-21 at commit 01bf470. In that run the start-up and power-down benches stopped
-at 45 ns with a 10 ps step limit, so their figures are from the earlier whole run at
-commit 45ac12f with a 20 ps step, which the benches use again. All runs used ngspice 45
-on sky130A. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V,
-85 C), and the mismatch rows use five fixed seeds at tt. Rows that miss their limit, or
-that a run could not measure, are listed in `signoff/pending` with their best figure.
+Schematic figures (the drawn core is not yet in the sign-off configuration). Convert and
+settle figures are from the clean-clone CI run (`make test`, `signoff run
+signoff/tdc.toml`) of 2026-12-22 at commit f76ed60, ngspice 45 on sky130A. That run's
+start-up, restart and block benches had not finished when this table was written, so
+their rows are left empty here and stay in `signoff/pending`. Corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the mismatch column is five fixed
+seeds at tt. Rows that miss their limit are listed in `signoff/pending` with their figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch (5 seeds) | Source |
 |---|---|---|---|---|---|---|
-| codes at the 64 centres | 64 | 64 | no value (run stops) | 64 | 58 to 64, one seed no value | schematic |
-| re-injection step | at most 78 ps | 97.5 ps | no value | 123 ps | 112 to 245 ps | schematic |
-| settle cycles from 30 mV | at most 30 | 8 | 31 (not settled) | 7 | 9 to 31 | schematic |
-| sign changes while settling | at most 1 | 2 | 1 | 2 | 1 to 2 | schematic |
-| enable to first valid code | at most 2000 ns | 992 ns | not met (see pending) | 992 ns | 992 ns, not met at one seed | schematic |
-| bias start-up (2 %) | at most 1000 ns | 39.9 ns | 45.6 ns | 36.3 ns | 38.6 to 43.6 ns | schematic |
-| pump buffer phase margin | at least 60 degrees | 91.6 | 91.7 | 91.6 | | schematic |
-| power, converting every period | at most 1.0 mW | 0.651 mW | | | | schematic |
-| power-down current | at most 2 uA | | | 0.137 uA | | schematic |
+| codes at the 64 centres | 64 | 64 | 56 | 64 | 59 to 64 | schematic |
+| re-injection step | at most 78 ps | 38.7 ps | 35.4 ps | 158.1 ps | 43.1 to 228.4 ps | schematic |
+| settle cycles from 30 mV | at most 30 | 14 | 31 (not settled) | 15 | 12 to 22 | schematic |
+| sign changes while settling | at most 1 | 8 | 1 | 3 | 4 to 9 | schematic |
+| loop gain a (project row, 0.15 to 0.6) | | 0.173 to 0.309 | 0.049 to 0.056 | 0.298 to 0.324 | 0.109 to 0.374 | schematic |
+| power, converting every period | at most 1.0 mW | 0.719 mW | 0.557 mW | 1.037 mW | 0.717 to 0.738 mW | schematic |
+| code latency (project row) | at most 10 ns | 8.86 ns | 9.18 ns | 8.70 ns | 8.84 to 8.90 ns | schematic |
+| select margins, rise / fall (project rows) | at least 50 ps | 139.7 / 181.2 ps | -15.7 / 6.7 ps | 153.7 / 280.0 ps | -48.1 to 137.3 / 155.0 to 192.7 ps | schematic |
+| lock search against the settled loop (project row) | within 3 mV | 0.96 mV | -4.83 mV | -0.52 mV | -1.29 to -0.16 mV | schematic |
+| enable to first valid code | at most 2000 ns | run not finished | | | | schematic |
 | DNL, INL, model agreement | | not built | | | | model |
 | jitter (stretch) | at most 0.05 LSB | not built | | | | estimate |
 
-The convert run at tt also prints the select margins (178 ps before the injected edge,
-161 ps after it) and the phase steps (308 ps to 317 ps), so the select timing and the
-phase loads hold at tt.
+The power row is set at tt alone; the other corners are printed for information.
 
 ## Commands
 
@@ -90,23 +88,31 @@ failure is listed in `signoff/pending`.
 
 Every bench instantiates `tdc` (or one block with its real load) and runs one ngspice
 thread with fixed seeds. `convert` and `settle` are command benches
-(`benches/lock_run.tcl`): two open-loop runs at 0.8 V and 1.1 V find the control
-voltage for 400 MHz, and the closed-loop runs then start in reset from it. Each run is
+(`benches/lock_run.tcl`): open-loop runs of the free ring at 0.7 V and 0.9 V and up to
+three secant steps estimate the control voltage for 400 MHz, up to three closed-loop
+passes of six frames refine it, and the bench's deck then starts from it. Each run is
 its own ngspice process, because d_cosim does not survive a reset. Figures are computed
-by the Tcl post scripts in `benches/post/` from the data that each deck writes, with the
-tested procedures of `scripts/measure.tcl`.
+by the Tcl post scripts in `benches/post/` with the tested procedures of
+`scripts/measure.tcl`.
 
-| Bench | What it runs | Figures | CPU time at tt |
+| Bench | What it runs | Figures | Simulated time |
 |---|---|---|---|
-| convert | 6 settling frames from the locked VCTRL, then one stop at each code centre, k = 27 n mod 64 | codes_right, reinjection_step_ps, power_mw, select margins, phase steps, stop clock offset | about 17 min |
-| settle | 30 frames from 30 mV above and 30 frames from 30 mV below the locked VCTRL | cycles, sign_changes | about 16 min |
-| startup | EN rising with REF high (RST_N tied to EN), then EN cycled with RST_N held high and REF low, a stop in every frame | first_code_ns, bias_ns, valid_wrong | about 27 min |
-| bias_start | bias with its loads, from EN rising and from a 10 us supply ramp | settle_ns, bias_ua | under 1 min |
-| cp_buffer | the pump's unity-gain buffer, loop broken in .ac at three VCTRL values | phase_margin_deg, unity_mhz | under 1 min |
-| powerdown | EN low with REF and STOP running, current averaged over ten periods | idd_ua | about 2 min |
+| restart | at tt, EN cycled with RST_N held high, rising once with REF low and once with REF high, a stop in every frame | valid_wrong, first codes | 2.43 us |
+| startup | EN and RST_N rising with REF high, a stop in every frame, 1.42 us window | first_code_ns, bias_ns, valid_wrong | 1.47 us |
+| settle | lock search, then 30 frames from 30 mV above and from 30 mV below the locked VCTRL, a stop in every frame | cycles, sign_changes, start_above_mv, start_below_mv, a, a_max | about 1.8 us |
+| convert | lock search, 4 frames from the locked VCTRL, then one stop at each code centre, k = 33 n mod 64, two stops a frame, codes read 10 ns after each stop | codes_right, reinjection_step_ps, power_mw, code_latency_ns, lock_error_mv, select margins, phase steps | 1.0 us to 1.25 us |
+| bias_start | bias with its loads, from EN rising and from a supply ramp | settle_ns, bias_ua | under 1 min of CPU |
+| cp_buffer | the pump's unity-gain buffer, loop broken in .ac, and its tracking with vtoi's currents switching | phase_margin_deg, tracking_mv | under 1 min of CPU |
+| pump | the charge pump's source and sink over VCTRL, and UP and DN overlap | ratio_min, ratio_max, overlap_ps | short |
+| ring_range | open-loop ring at the pump's lowest and highest VCTRL and at VDD | f_low_mhz, f_high_mhz, f_vdd_mhz, vlock_headroom_v | short |
+| powerdown | EN low with REF and STOP running | idd_ua | about 2 min of CPU |
 
-The CPU times are from single runs at tt on this machine with other runs sharing its
-eight cores. The whole sign-off run at commit 45ac12f took 58 minutes on eight cores.
+The converter benches cost about 1 s of CPU per simulated ns on this machine (profile of
+a 150 ns start-up run at tt: 923 devices, 5004 equations, 7695 timepoints at the 20 ps
+step cap, 73 % of the time in device evaluation), so a corner or seed of convert, settle
+and startup together costs about 70 CPU minutes. The CPU time of each bench at tt and at
+ss_cold has not yet been measured one by one; the whole run is far over the 240 CPU
+minutes of the budget and is listed in `signoff/pending` (signoff_runtime).
 
 ## Documents
 
