@@ -45,7 +45,8 @@ proc run_start {name title parameters body} {
     foreach parent {select mdll_core tdc_analog tdc} {
         puts $deck ".include [file join $root spice $parent.spice]"
     }
-    puts $deck {.model tdc_logic_bridge_cosim d_cosim simulation="ivlng" sim_args=["tdc_logic"] delay=200p}
+    # output delay off every grid of the benches, see the note in benches/startup.sp
+    puts $deck {.model tdc_logic_bridge_cosim d_cosim simulation="ivlng" sim_args=["tdc_logic"] delay=201.2345p}
     dict for {key value} $parameters {
         puts $deck ".param $key=$value"
     }
@@ -126,11 +127,13 @@ puts [format "open_loop_estimate_v = %.4f" $estimate]
 puts [format "k8_ns_per_v = %.3f" [expr {$k8 * 1e9}]]
 
 # closed loop from the estimate with a stop in every frame, frame by frame means of the
-# control voltage; while the last frame still moves by more than 0.5 mV the loop runs again
-# from the geometric limit of its last three frames
+# control voltage; while the last frame still moves by more than 0.5 mV the loop runs once
+# more from the geometric limit of its last three frames; every corner and seed of the clean-clone
+# run of 2026-12-22 ran all three passes then allowed, 126 ns of simulation each, so two are kept
 set prelock_frames 6
+set prelock_passes 2
 set start $estimate
-for {set pass 0} {$pass < 3} {incr pass} {
+for {set pass 0} {$pass < $prelock_passes} {incr pass} {
     run prelock_$pass "closed loop from [format %.4f $start] V" [dict create vstart [format %.5f $start] \
         tstop [format %.6e [expr {[schedule::ref_middle $prelock_frames] + 1e-9}]]] [deck_body settle]
     file rename -force settle.txt prelock_$pass.txt
