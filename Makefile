@@ -5,7 +5,7 @@ RTL := rtl/tdc_logic.sv rtl/tdc_cosim.sv
 STIMULUS := $(foreach bench,convert settle startup restart,benches/include/$(bench)_stop.inc) \
     benches/include/startup_enable.inc benches/include/startup_reset.inc benches/include/restart_enable.inc
 
-.PHONY: all logic stimulus test unit signoff pending convert crossings layout clean
+.PHONY: all logic stimulus test unit signoff pending convert crossings integration layout clean
 
 all: logic stimulus
 
@@ -49,6 +49,12 @@ crossings: all
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 	        || echo "crossings: $$bench at $$corner exited with $$?"; \
 	done; done 2>&1 | tee build/crossings.log
+
+# integration methods and step caps against the re-injection step, outside CI
+integration: all
+	mkdir -p build
+	$(SIGNOFF) sim benches/integration.toml integration --corner tt --samples 0 --out build/integration \
+	    2>&1 | tee build/integration.log
 
 # drawn core, outside CI until the drawn ring can lock
 LAYOUT_CELLS := tap_gate tap_buffer retime_ff select delay_cell mdll_core

@@ -32,6 +32,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vmeas) v(en) v(vdd)
 tran 0.5n 1.4u
+rusage time
 let ibias = i(vmeas)
 let ven = v(en)
 wrdata bias_start_en.txt ibias ven
@@ -39,6 +40,7 @@ alterparam ramp=1
 reset
 save i(vmeas) v(en) v(vdd)
 tran 2n 11.2u
+rusage time
 let ibias = i(vmeas)
 let vsup = v(vdd)
 wrdata bias_start_ramp.txt ibias vsup

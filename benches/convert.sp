@@ -42,6 +42,7 @@ save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(vdd) i(vvd
 + v(xtdc.xana.tap0) v(xtdc.xana.tap1) v(xtdc.xana.tap2) v(xtdc.xana.tap3)
 + v(xtdc.xana.tap4) v(xtdc.xana.tap5) v(xtdc.xana.tap6) v(xtdc.xana.tap7)
 tran 10p $&tstop 0 12.5p
+rusage time
 let supply = v(vdd)
 let current = i(vvdd)
 let phase0 = v(xtdc.xana.xcore.p0)

@@ -59,7 +59,12 @@ foreach run 0 1 2
   let mag_db = db(loop)
   let phase_deg = 180/pi*cph(loop)
   wrdata cp_buffer_{$run}.txt mag_db phase_deg
+  * gear here: with trapezoidal integration the run at ff_hot stopped with 'timestep too small'
+  * at 65 ns, where the reference source's edge starts (clean-clone run of 2026-12-22 at
+  * commit 1c1265c); the figures are millivolts, which the former setting gave at every corner
+  option method=gear
   tran 10p 100n
+  rusage time
   meas tran high max v(track) from=4n to=100n
   meas tran low min v(track) from=4n to=100n
   let worst = 1e3*((high gt -low)*high + (high le -low)*(-low))

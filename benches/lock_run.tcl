@@ -128,8 +128,10 @@ puts [format "k8_ns_per_v = %.3f" [expr {$k8 * 1e9}]]
 
 # closed loop from the estimate with a stop in every frame, frame by frame means of the
 # control voltage; while the last frame still moves by more than 0.5 mV the loop runs once
-# more from the geometric limit of its last three frames; every corner and seed of the clean-clone
-# run of 2026-12-22 ran all three passes then allowed, 126 ns of simulation each, so two are kept
+# more from the geometric limit of its last three frames. Two passes at most: in the
+# clean-clone run of 2026-12-22 at commit 1c1265c six of the eight corners and seeds met the
+# exit at the second pass, and seed 5, which did not, started its convert run 3.97 mV from
+# its settled VCTRL (lock_start_mismatch in signoff/pending)
 set prelock_frames 6
 set prelock_passes 2
 set start $estimate

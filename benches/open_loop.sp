@@ -38,6 +38,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xana.xcore.p0) v(vdd)
 tran 10p 32n 0 12.5p
+rusage time
 let phase0 = v(xana.xcore.p0)
 let supply = v(vdd)
 wrdata open_loop.txt phase0 supply

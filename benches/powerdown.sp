@@ -28,6 +28,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vvdd) i(vref) i(vstop)
 tran 20p 225n
+rusage time
 let supply = v(vdd)
 let current = i(vvdd)
 wrdata powerdown.txt supply current

@@ -39,6 +39,7 @@ while index < 5
   alterparam sel = $&index
   reset
   tran 10p 140n
+  rusage time
   meas tran source avg i(vvc) from=40n to=65n
   meas tran sink avg i(vvc) from=100n to=125n
   meas tran vset find v(vctrl) at=50n

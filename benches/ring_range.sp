@@ -80,6 +80,7 @@ while index < 7
     let stop = 90e-9
   end
   tran 10p $&stop
+  rusage time
   let mid = supply/2
   meas tran first when v(tap0)=$&mid rise=1 td=15n
   meas tran last when v(tap0)=$&mid rise=3 td=15n

@@ -29,6 +29,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(xtdc.xana.xcore.p0) v(xtdc.xana.refp) v(xtdc.vctrl)
 tran 10p $&tstop 0 12.5p
+rusage time
 let supply = v(vdd)
 let phase0 = v(xtdc.xana.xcore.p0)
 let refp = v(xtdc.xana.refp)

@@ -277,7 +277,8 @@ printed 'time reversal (2.344149e-06->2.344143e-06)'. The shim tolerates a step 
 one Verilog tick, which was 1 ps. The logic now runs at a 10 ps precision. A 10 ps
 limit on the analog step was tried too, but with it the power-down and start-up runs
 stopped with 'timestep too small' at the third reference edge (45 ns) while EN was low,
-so those two benches keep a 20 ps step.
+so those two benches kept a 20 ps step until the cause was found in the bridge's delay
+('Timestep too small at reference edges' below).
 
 **Run time profile.** A 50 ns open-loop run of the whole converter at tt (the first cut's
 ``open_loop`` deck with ``tran 10p 50n``, measured with ``rusage all`` on a loaded
@@ -317,8 +318,104 @@ lock search and the closed-loop runs are now separate ngspice processes started 
 
 
 **Trapezoidal integration stopped at a reference edge.** With d_cosim events near a
-source breakpoint, ngspice stopped with 'timestep too small'. Every run now uses gear
-integration (``[spice]`` in ``signoff/tdc.toml``).
+source breakpoint, ngspice stopped with 'timestep too small', and the runs were moved to
+gear integration. The cause is in the next note; the benches now use trapezoidal
+integration again.
+
+**Timestep too small at reference edges.** With the logic bridge's output delay at
+200 ps, these runs stopped with 'timestep too small' and a timestep near 1e-23 s: the
+126 ns closed-loop deck of the integration study (below) at tt with a 10 ps cap under
+both gear and trapezoidal integration, and with trapezoidal integration and no cap, all at
+45.0 ns, where the third reference edge starts; the start-up bench at tt with trapezoidal
+integration and a 15 ps cap at 205 ns, also where a reference edge starts; and the same
+closed-loop deck under gear with a 2.5 ps cap at 123.1 ns. Each time ngspice named the
+internal source node of one tail device of the pump's buffer. A step of 1e-23 s points to
+two breakpoints that nearly coincide rather than to a circuit that cannot converge: 200 ps
+is a whole number of every step cap and of the 20 ns reference period, so a logic output
+scheduled 200 ps after a capped time point can fall within rounding of a source's
+breakpoint. With the delay at 201.2345 ps the three 126 ns runs that had stopped at 45 ns
+(gear and trapezoidal with a 10 ps cap, trapezoidal without one) ran to their end
+(work runs of 2026-12-22 with the study's deck). This was not traced inside ngspice; the
+odd delay is kept in every deck that runs the logic.
+
+**Integration error in the re-injection step.** The benches ran with gear integration and
+a 20 ps step cap, chosen on open-loop ring periods, which it moved by 1 ps at most. The
+closed loop is more sensitive: the pump's charge per frame comes from UP and DN pulses a
+few tens of picoseconds wide, and the step at cell 1 is a difference of edges. The
+integration study (``make integration``, ``benches/integration.tcl``: the settle deck cut
+to six frames at tt from VCTRL = 0.715 V, one run per setting) gave these re-injection
+steps for the four frames after the ring's first eight cycles:
+
+.. list-table:: Integration study, ``make integration`` of 2026-12-22 (schematic, tt, eight runs side by side)
+   :header-rows: 1
+
+   * - Setting
+     - Analysis time
+     - Time points
+     - Steps, frames 1 to 4
+     - Last frame VCTRL
+     - Worst step difference
+   * - gear, 2.5 ps (reference)
+     - 351 s
+     - 50772
+     - 264.9, 76.5, -6.3, -2.1 ps
+     - 712.80 mV
+     - 0
+   * - gear, 20 ps (former)
+     - 78 s
+     - 6569
+     - 242.4, 54.9, -24.1, -17.0 ps
+     - 713.27 mV
+     - 22.5 ps
+   * - gear, 15 ps
+     - 101 s
+     - 8670
+     - 252.0, 64.0, -16.5, -10.1 ps
+     - 713.08 mV
+     - 12.9 ps
+   * - gear, 10 ps
+     - 131 s
+     - 12868
+     - 259.3, 71.3, -10.7, -5.9 ps
+     - 712.93 mV
+     - 5.6 ps
+   * - trapezoidal, 20 ps
+     - 72 s
+     - 6548
+     - 258.4, 70.6, -11.6, -6.0 ps
+     - 712.92 mV
+     - 6.5 ps
+   * - trapezoidal, 15 ps
+     - 92 s
+     - 8685
+     - 262.2, 73.5, -8.6, -4.4 ps
+     - 712.87 mV
+     - 3.1 ps
+   * - trapezoidal, 12.5 ps (now)
+     - 105 s
+     - 10344
+     - 263.2, 74.6, -7.8, -3.7 ps
+     - 712.84 mV
+     - 1.9 ps
+   * - trapezoidal, 10 ps
+     - 137 s
+     - 12868
+     - 263.9, 75.5, -7.4, -3.0 ps
+     - 712.81 mV
+     - 1.1 ps
+
+The first two frames still carry the launch from 0.715 V; the last two are near lock.
+
+Gear with a 20 ps cap made the settled steps 15 ps to 23 ps more negative than the
+reference, so the convert and settle figures of the clean-clone run at commit f76ed60 were
+biased by that much (at tt that run gave a worst step of 38.7 ps, and a convert run of the
+same circuit at tt with trapezoidal integration and a 15 ps cap, a work run of 2026-12-22,
+gave 80.8 ps). The benches now use trapezoidal
+integration with a 12.5 ps cap, the largest cap of the study that stayed within 2 ps of
+the reference; it costs 35 % more CPU time than the former setting. Tighter tolerances do
+not buy time back: with trapezoidal integration and a 15 ps cap, reltol of 2e-3 or 3e-3 and
+vntol of 1e-4 gave the same 8639 time points and no less CPU time (work runs of 2026-12-22),
+because the cap, not the tolerances, sets the time points.
 
 **The bench could not break the buffer loop.** The buffer's feedback input and its
 output were one net inside ``charge_pump``. The pump is now a wrapper around a private
@@ -327,13 +424,35 @@ core with the feedback input as a port, and cp_buffer drives that port.
 Run time
 --------
 
-The clean-clone CI run of 2026-12-22 (commit f76ed60) ran the converter benches bench by
-bench on eight cores: convert at the three corners and five seeds took about 35 minutes,
-settle about 28 minutes, and start-up had not finished 95 minutes after the start, with
-the 2.43 us restart run still to come, so that run would not end within CI's
-120 minutes. A 150 ns start-up profile at tt (schematic) gave 923 devices, 5004
-equations, 7695 timepoints (all at the 20 ps step cap), 2.9 iterations a point and 73 %
-of the time in device evaluation. Without the step cap the same run stopped with
-'timestep too small' at 45 ns on the supply branch, so the cap stays. The benches are now
-listed longest first, so that restart and start-up no longer trail the run; this moves no
-figure. The cut to 240 CPU minutes is still open (signoff_runtime in signoff/pending).
+The clean-clone CI run of 2026-12-22 at commit f76ed60 (gear, 20 ps cap) did not end within
+CI's 120 minutes. It ran the converter benches bench by bench on eight cores: convert at
+the three corners and five seeds took about 35 minutes, settle about 28 minutes, and
+start-up had not finished 95 minutes after the start. A 150 ns start-up profile at tt
+(schematic) gave 923 devices, 5004 equations, 7695 timepoints (all at the 20 ps step cap),
+2.9 iterations a point and 73 % of the time in device evaluation.
+
+Attempts to bring the whole run to 240 CPU minutes, each with its result:
+
+1. KLU, ``xtrtol=7`` and a 20 ps cap (first cut): 2.4 times less CPU on an open-loop run,
+   but the cap made the closed loop's re-injection steps 15 ps to 23 ps more negative
+   (integration study above), so it gave way to trapezoidal integration with a 12.5 ps
+   cap, which costs 35 % more CPU than it.
+2. Benches listed longest first in ``signoff/tdc.toml``: signoff still ran the benches
+   one after another in its own order (convert, settle, startup, the block benches,
+   restart), so the order gained nothing. Lock search cut to two closed-loop passes of
+   six frames (126 ns each): six of eight corners and seeds met the 0.5 mV exit at the
+   second pass, and seed 5 then started 3.97 mV from its settled VCTRL
+   (``lock_start_mismatch``, listed).
+3. Looser tolerances (reltol 2e-3 and 3e-3, vntol 1e-4) with trapezoidal integration: the
+   same 8639 time points in 126 ns and no less CPU, because the cap sets the time points.
+
+The clean-clone CI run of 2026-12-22 at commit 1c1265c (trapezoidal, 12.5 ps cap, two
+passes) ended in 83.8 minutes on eight cores with 488 CPU minutes of user time: convert
+15 minutes, settle 22 (16 ngspice runs on eight cores while the two starts ran side by
+side), startup 17 with the block benches alongside, and the 2.43 us restart run 26 minutes alone
+at the end, with 3 more for its post script to read its record. The corners and seeds
+simulate about 36.6 us in all, at about 0.7 s of CPU a simulated ns with eight runs side
+by side. The row ``signoff_runtime`` stays in ``signoff/pending`` with these figures. What
+is left to try: fewer, wider dummy devices (the 40 dummy arbiter loads in ``ref_path``
+alone are 4 % of the devices), a restart window ending a few frames after its first valid
+code, and a faster table reader for the posts.

@@ -365,3 +365,21 @@ sign-off benches of ``signoff/tdc.toml``.
      - The EN-cycled restart is its own bench at tt, and startup keeps one start with a
        1.42 us window.
      - README, bench table
+   * - R17
+     - The benches' integration (gear, 20 ps step cap), chosen on open-loop periods, made
+       the closed loop's re-injection steps 15 ps to 23 ps more negative than a run with
+       a 2.5 ps cap, so the step at tt read 38.7 ps where the same circuit gives about
+       80 ps.
+     - high
+     - Trapezoidal integration with a 12.5 ps cap, within 2 ps of the reference, for 35 %
+       more CPU time (doc/design_notes.rst, 'Integration error in the re-injection
+       step').
+     - ``make integration``; every bench's figures
+   * - R18
+     - Runs stopped with 'timestep too small' near 1e-23 s at reference edges (45 ns,
+       205 ns) whenever the step cap or the method changed.
+     - high
+     - The logic bridge's output delay moved from 200 ps, a whole number of every step
+       cap and of the reference period, to 201.2345 ps; the runs that had stopped ran
+       to their end.
+     - ``make integration`` (gear and trapezoidal 10 ps runs); startup and restart

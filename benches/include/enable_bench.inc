@@ -30,6 +30,7 @@ set wr_singlescale
 set wr_vecnames
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(vdd) v(en) v(xtdc.xana.nbias) v(xtdc.vctrl)
 tran 10p $&tstop 0 12.5p
+rusage time
 let supply = v(vdd)
 let enable = v(en)
 let nbias = v(xtdc.xana.nbias)

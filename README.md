@@ -44,30 +44,47 @@ their 50 % crossing at the pins.
 
 ## Results
 
-Schematic figures (the drawn core is not yet in the sign-off configuration). Convert and
-settle figures are from the clean-clone CI run (`make test`, `signoff run
-signoff/tdc.toml`) of 2026-12-22 at commit f76ed60, ngspice 45 on sky130A. That run's
-start-up, restart and block benches had not finished when this table was written, so
-their rows are left empty here and stay in `signoff/pending`. Corners are tt (1.8 V,
-27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the mismatch column is five fixed
-seeds at tt. Rows that miss their limit are listed in `signoff/pending` with their figure.
+Schematic figures (the drawn core is not yet in the sign-off configuration), from the
+clean-clone CI run (`make test`, `signoff run signoff/tdc.toml`) of 2026-12-22 at commit
+1c1265c, ngspice 45 on sky130A, with trapezoidal integration and a 12.5 ps step cap.
+Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the mismatch
+column is five fixed seeds at tt. Rows that miss their limit are listed in
+`signoff/pending` with their figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch (5 seeds) | Source |
 |---|---|---|---|---|---|---|
-| codes at the 64 centres | 64 | 64 | 56 | 64 | 59 to 64 | schematic |
-| re-injection step | at most 78 ps | 38.7 ps | 35.4 ps | 158.1 ps | 43.1 to 228.4 ps | schematic |
-| settle cycles from 30 mV | at most 30 | 14 | 31 (not settled) | 15 | 12 to 22 | schematic |
-| sign changes while settling | at most 1 | 8 | 1 | 3 | 4 to 9 | schematic |
-| loop gain a (project row, 0.15 to 0.6) | | 0.173 to 0.309 | 0.049 to 0.056 | 0.298 to 0.324 | 0.109 to 0.374 | schematic |
-| power, converting every period | at most 1.0 mW | 0.719 mW | 0.557 mW | 1.037 mW | 0.717 to 0.738 mW | schematic |
-| code latency (project row) | at most 10 ns | 8.86 ns | 9.18 ns | 8.70 ns | 8.84 to 8.90 ns | schematic |
-| select margins, rise / fall (project rows) | at least 50 ps | 139.7 / 181.2 ps | -15.7 / 6.7 ps | 153.7 / 280.0 ps | -48.1 to 137.3 / 155.0 to 192.7 ps | schematic |
-| lock search against the settled loop (project row) | within 3 mV | 0.96 mV | -4.83 mV | -0.52 mV | -1.29 to -0.16 mV | schematic |
-| enable to first valid code | at most 2000 ns | run not finished | | | | schematic |
+| codes at the 64 centres | 64 | 64 | 57 | 64 | 64 at every seed | schematic |
+| re-injection step | at most 78 ps | 80.2 ps | 34.1 ps | 178.2 ps | 54.5 to 96.7 ps | schematic |
+| settle cycles from 30 mV | at most 30 | 18 | 31 (not settled) | 15 | 12 to 22 | schematic |
+| sign changes while settling | at most 1 | 9 | 1 | 3 | 3 to 11 | schematic |
+| loop gain a (project row, 0.15 to 0.6) | | 0.160 to 0.312 | 0.045 to 0.071 | 0.319 to 0.420 | 0.108 to 0.360 | schematic |
+| power, converting every period | at most 1.0 mW | 0.718 mW | 0.557 mW | 1.0315 mW | 0.715 to 0.737 mW | schematic |
+| code latency (project row) | at most 10 ns | 8.86 ns | 9.16 ns | 8.69 ns | 8.84 to 8.88 ns | schematic |
+| select margins, rise / fall (project rows) | at least 50 ps | 133.9 / 182.2 ps | -13.4 / 8.1 ps | 138.6 / 281.4 ps | 116.1 to 139.1 / 155.8 to 193.4 ps | schematic |
+| lock search against the settled loop (project row) | within 3 mV | -0.76 mV | -2.70 mV | -1.34 mV | -1.06 to 3.97 mV | schematic |
+| enable to first valid code | at most 2000 ns | 1056.5 ns | none in the 1.42 us window | 1046.2 ns | 1056.5 to 1097.1 ns | schematic |
+| wrong codes with VALID high after enable (project row) | 0 | 0 | 17 | 0 | 0 to 1 | schematic |
+| EN cycled with RST_N high, wrong valid codes (project row, tt) | 0 | 0 (first codes 1046.5 ns with REF low, 1086.8 ns with REF high) | | | | schematic |
+| bias settling from EN and from a supply ramp | at most 1000 ns | 165.5 ns | 192.1 ns | 801.2 ns | 164.0 to 188.8 ns | schematic |
+| final bias current (project row, 2.5 to 10 uA) | | 4.88 uA | 3.80 uA | 6.95 uA | 4.65 to 5.07 uA | schematic |
+| pump buffer phase margin | at least 60 degrees | 87.5 degrees | 89.0 degrees | 86.3 degrees | | schematic, cp_buffer run (below) |
+| pump buffer tracking (project row) | at most 10 mV | 21.4 mV | 18.3 mV | 35.0 mV | | schematic, cp_buffer run (below) |
+| pump source to sink ratio (project rows, 0.95 to 1.05) | | 0.965 to 1.004 | 0.966 to 0.999 | 0.924 to 0.992 | | schematic |
+| pump UP and DN overlap (project row) | at most 150 ps | 193.9 ps | 308.8 ps | 134.4 ps | | schematic |
+| free ring at 0.4 V / VDD - 0.4 V / VDD (project rows) | at most 320 / at least 500 / below 800 MHz | 150.7 / 602.0 / 604.9 MHz | 101.4 / 422.7 / 425.3 MHz | 243.6 / 768.7 / 771.5 MHz | | schematic |
+| locked VCTRL from the nearer rail (project row) | at least 0.4 V | 0.713 V | 0.640 V | 0.586 V | | schematic |
+| supply current with EN low (ff_hot) | at most 2 uA | | | 0.19 uA | | schematic |
 | DNL, INL, model agreement | | not built | | | | model |
 | jitter (stretch) | at most 0.05 LSB | not built | | | | estimate |
 
-The power row is set at tt alone; the other corners are printed for information.
+The power row is set at tt alone, and the power-down row at ff_hot alone; the other
+corners are printed for information. In that CI run cp_buffer's transient stopped with
+'timestep too small' at ff_hot under trapezoidal integration; its transient now runs with
+gear, and its two rows are from `signoff sim signoff/tdc.toml cp_buffer` at the three
+corners on 2026-12-22 with that change. The first cut's figures before the change of
+integration (gear with a 20 ps cap, which made the re-injection steps 15 ps to 23 ps more
+negative) are in the history of this file; `doc/design_notes.rst` ('Integration error in
+the re-injection step') compares the settings.
 
 ## Commands
 
@@ -89,30 +106,32 @@ failure is listed in `signoff/pending`.
 Every bench instantiates `tdc` (or one block with its real load) and runs one ngspice
 thread with fixed seeds. `convert` and `settle` are command benches
 (`benches/lock_run.tcl`): open-loop runs of the free ring at 0.7 V and 0.9 V and up to
-three secant steps estimate the control voltage for 400 MHz, up to three closed-loop
+three secant steps estimate the control voltage for 400 MHz, up to two closed-loop
 passes of six frames refine it, and the bench's deck then starts from it. Each run is
 its own ngspice process, because d_cosim does not survive a reset. Figures are computed
 by the Tcl post scripts in `benches/post/` with the tested procedures of
 `scripts/measure.tcl`.
 
-| Bench | What it runs | Figures | Simulated time |
-|---|---|---|---|
-| restart | at tt, EN cycled with RST_N held high, rising once with REF low and once with REF high, a stop in every frame | valid_wrong, first codes | 2.43 us |
-| startup | EN and RST_N rising with REF high, a stop in every frame, 1.42 us window | first_code_ns, bias_ns, valid_wrong | 1.47 us |
-| settle | lock search, then 30 frames from 30 mV above and from 30 mV below the locked VCTRL, a stop in every frame | cycles, sign_changes, start_above_mv, start_below_mv, a, a_max | about 1.8 us |
-| convert | lock search, 4 frames from the locked VCTRL, then one stop at each code centre, k = 33 n mod 64, two stops a frame, codes read 10 ns after each stop | codes_right, reinjection_step_ps, power_mw, code_latency_ns, lock_error_mv, select margins, phase steps | 1.0 us to 1.25 us |
-| bias_start | bias with its loads, from EN rising and from a supply ramp | settle_ns, bias_ua | under 1 min of CPU |
-| cp_buffer | the pump's unity-gain buffer, loop broken in .ac, and its tracking with vtoi's currents switching | phase_margin_deg, tracking_mv | under 1 min of CPU |
-| pump | the charge pump's source and sink over VCTRL, and UP and DN overlap | ratio_min, ratio_max, overlap_ps | short |
-| ring_range | open-loop ring at the pump's lowest and highest VCTRL and at VDD | f_low_mhz, f_high_mhz, f_vdd_mhz, vlock_headroom_v | short |
-| powerdown | EN low with REF and STOP running | idd_ua | about 2 min of CPU |
+| Bench | What it runs | Figures | Simulated time | Wall time of one job (tt / ss_cold) |
+|---|---|---|---|---|
+| restart | at tt, EN cycled with RST_N held high, rising once with REF low and once with REF high, a stop in every frame | valid_wrong, first codes | 2.43 us | 26.1 min and 3.1 min of post / not run |
+| startup | EN and RST_N rising with REF high, a stop in every frame, 1.42 us window | first_code_ns, bias_ns, valid_wrong | 1.47 us | 17.7 / 18.2 min |
+| settle | lock search, then 30 frames from 30 mV above and from 30 mV below the locked VCTRL, a stop in every frame, the two starts side by side | cycles, sign_changes, start_above_mv, start_below_mv, a, a_max | about 1.7 us | 23.3 / 22.6 min |
+| convert | lock search, 4 frames from the locked VCTRL, then one stop at each code centre, k = 33 n mod 64, two stops a frame, codes read 10 ns after each stop | codes_right, reinjection_step_ps, power_mw, code_latency_ns, lock_error_mv, select margins, phase steps | about 1.13 us | 13.7 / 13.8 min |
+| bias_start | bias with its loads, from EN rising and from a supply ramp | settle_ns, bias_ua | 12.6 us of a small circuit | 1 / 2 s |
+| cp_buffer | the pump's unity-gain buffer, loop broken in .ac, and its tracking with vtoi's currents switching | phase_margin_deg, tracking_mv | 3 x 100 ns | 29 s / stopped early |
+| pump | the charge pump's source and sink over VCTRL, and UP and DN overlap | ratio_min, ratio_max, overlap_ps | short | 44 / 45 s |
+| ring_range | open-loop ring at the pump's lowest and highest VCTRL and at VDD | f_low_mhz, f_high_mhz, f_vdd_mhz, vlock_headroom_v | short | 2.1 / 2.0 min |
+| powerdown | EN low with REF and STOP running, at ff_hot | idd_ua | 225 ns | 1.0 min at ff_hot |
 
-The converter benches cost about 1 s of CPU per simulated ns on this machine (profile of
-a 150 ns start-up run at tt: 923 devices, 5004 equations, 7695 timepoints at the 20 ps
-step cap, 73 % of the time in device evaluation), so a corner or seed of convert, settle
-and startup together costs about 70 CPU minutes. The CPU time of each bench at tt and at
-ss_cold has not yet been measured one by one; the whole run is far over the 240 CPU
-minutes of the budget and is listed in `signoff/pending` (signoff_runtime).
+Wall times are from the clean-clone CI run of 2026-12-22 at commit 1c1265c on eight cores,
+with eight jobs side by side, so they stand for CPU time except settle's, whose two
+starts ran as two processes; that run took 83.8 minutes and 488 CPU minutes in all, over
+the budget of 240 (signoff_runtime in `signoff/pending`). Every deck now prints its
+ngspice analysis time (`rusage time`, 'Total analysis time' in each run's log), from which
+the next run's CPU times per bench are read. The converter benches cost about 0.7 s of
+CPU a simulated ns with eight runs side by side (923 devices, trapezoidal integration with
+a 12.5 ps step cap).
 
 ## Documents
 
