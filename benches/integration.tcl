@@ -10,13 +10,8 @@ package require Tcl 8.6
 set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts schedule.tcl]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists ::env($name)]} {
-        puts stderr "$name is not set"
-        exit 2
-    }
-}
-set dir $::env(SIGNOFF_DIR)
+source [file join $root scripts bench_env.tcl]
+set dir [bench_dir]
 cd $dir
 
 # name, method and step cap; the first is the reference

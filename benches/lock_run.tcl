@@ -6,19 +6,14 @@ package require Tcl 8.6
 set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts schedule.tcl]
+source [file join $root scripts bench_env.tcl]
 
 set bench [lindex $argv 0]
 if {$bench ni {convert settle}} {
     puts stderr "usage: lock_run.tcl convert|settle"
     exit 2
 }
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists ::env($name)]} {
-        puts stderr "$name is not set"
-        exit 2
-    }
-}
-set dir $::env(SIGNOFF_DIR)
+set dir [bench_dir]
 cd $dir
 
 # run folder: the logic image under a lower-case local name, and ngspice's start-up settings
