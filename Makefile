@@ -5,7 +5,7 @@ RTL := rtl/tdc_logic.sv rtl/tdc_cosim.sv
 STIMULUS := $(foreach bench,convert settle startup restart,benches/include/$(bench)_stop.inc) \
     benches/include/startup_enable.inc benches/include/startup_reset.inc benches/include/restart_enable.inc
 
-.PHONY: all logic stimulus test unit signoff pending convert crossings integration layout clean
+.PHONY: all logic stimulus test unit signoff pending convert cell1 crossings integration layout clean
 
 all: logic stimulus
 
@@ -49,6 +49,11 @@ crossings: all
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 	        || echo "crossings: $$bench at $$corner exited with $$?"; \
 	done; done 2>&1 | tee build/crossings.log
+
+# cell 1 at re-injection at the sign-off corners, outside CI
+cell1: all
+	mkdir -p build
+	$(SIGNOFF) sim benches/cell1.toml cell1 --samples 0 --out build/cell1 2>&1 | tee build/cell1.log
 
 # integration methods and step caps against the re-injection step, outside CI
 integration: all

@@ -415,7 +415,11 @@ integration with a 12.5 ps cap, the largest cap of the study that stayed within 
 the reference; it costs 35 % more CPU time than the former setting. Tighter tolerances do
 not buy time back: with trapezoidal integration and a 15 ps cap, reltol of 2e-3 or 3e-3 and
 vntol of 1e-4 gave the same 8639 time points and no less CPU time (work runs of 2026-12-22),
-because the cap, not the tolerances, sets the time points.
+because the cap, not the tolerances, sets the time points. The cell 1 figures quoted
+above came from gear with a 20 ps cap; ``make cell1`` at tt alone with the new setting
+(2026-12-22) gives the injected edges 10.9 ps (rise) and 27.0 ps (fall) early, against
+the 10 ps of cell 1's budget, a detector offset of -21.0 ps, and ring edges moved by up to
+20.6 ps by the reference's duty cycle and 23.7 ps by one stop.
 
 **The bench could not break the buffer loop.** The buffer's feedback input and its
 output were one net inside ``charge_pump``. The pump is now a wrapper around a private

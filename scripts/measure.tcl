@@ -570,6 +570,110 @@ proc meas::last_before {times before} {
     return $found
 }
 
+# time in times nearest to t; fails on an empty list
+proc meas::nearest {times t} {
+    set best ""
+    foreach x [numbers $times "edge times"] {
+        if {$best eq "" || abs($x - $t) < abs($best - $t)} {
+            set best $x
+        }
+    }
+    return $best
+}
+
+# first time in times after t; fails when there is none
+proc meas::first_after {times t} {
+    set x [next_after $times $t]
+    if {$x eq ""} {
+        error "no edge after $t"
+    }
+    return $x
+}
+
+# the signed value of the larger magnitude, the first on a tie
+proc meas::worst_signed {a b} {
+    set a [number $a "first value"]
+    set b [number $b "second value"]
+    return [expr {abs($a) >= abs($b) ? $a : $b}]
+}
+
+# 20 to 80 % time of the edge of v whose half crossing is at at; vdd sets the levels
+proc meas::transition {t v vdd edge at} {
+    if {$edge eq "fall"} {
+        set start [last_before [crossings $t $v [expr {0.8 * $vdd}] fall] $at]
+        set end [next_after [crossings $t $v [expr {0.2 * $vdd}] fall] $at]
+    } elseif {$edge eq "rise"} {
+        set start [last_before [crossings $t $v [expr {0.2 * $vdd}] rise] $at]
+        set end [next_after [crossings $t $v [expr {0.8 * $vdd}] rise] $at]
+    } else {
+        error "edge must be rise or fall, not '$edge'"
+    }
+    if {$start eq "" || $end eq ""} {
+        error "no whole $edge edge at $at"
+    }
+    return [expr {$end - $start}]
+}
+
+# Error of the edges that cell 1 injects against its own delay in the frame before, as
+# {rise fall}. waves is a dict of the waveforms p0, p3, p4, p7 and refp on the time points t.
+# The rising output p0 follows the falling n input p3 (at injection, the reference's fall
+# at time injection), the falling output p4 the rising p input p7 (at injection, refp's rise
+# nearest to injection). The frame's own delays are averaged over the p3 falls from two
+# stages after frame_start to two stages before injection; fewer than four fail.
+proc meas::injection_error {t waves vdd injection frame_start stage} {
+    foreach name {p0 p3 p4 p7 refp} {
+        if {![dict exists $waves $name]} {
+            error "no waveform $name"
+        }
+    }
+    set half [expr {$vdd / 2.0}]
+    set p0_rises [crossings $t [dict get $waves p0] $half rise]
+    set p4_falls [crossings $t [dict get $waves p4] $half fall]
+    set p7_rises [crossings $t [dict get $waves p7] $half rise]
+    set refp_rise [nearest [crossings $t [dict get $waves refp] $half rise] $injection]
+    set injected_rise [expr {[first_after $p0_rises $injection] - $injection}]
+    set injected_fall [expr {[first_after $p4_falls $refp_rise] - $refp_rise}]
+
+    set rise_sum 0.0
+    set fall_sum 0.0
+    set count 0
+    foreach fall [crossings $t [dict get $waves p3] $half fall] {
+        if {$fall < $frame_start + 2 * $stage || $fall > $injection - 2 * $stage} {
+            continue
+        }
+        set rise [nearest $p7_rises $fall]
+        set rise_sum [expr {$rise_sum + [first_after $p0_rises $fall] - $fall}]
+        set fall_sum [expr {$fall_sum + [first_after $p4_falls $rise] - $rise}]
+        incr count
+    }
+    if {$count < 4} {
+        error "only $count ring edges at cell 1 in the frame before $injection"
+    }
+    return [list [expr {$injected_rise - $rise_sum / $count}] [expr {$injected_fall - $fall_sum / $count}]]
+}
+
+# largest move of any edge between two sets of waveforms on the time points t, edge by edge
+# (first's edges against the nearest of second's), for edges of first between from and to
+proc meas::largest_shift {t first second vdd from to} {
+    if {[llength $first] != [llength $second] || [llength $first] == 0} {
+        error "the two sets hold [llength $first] and [llength $second] waveforms"
+    }
+    set half [expr {$vdd / 2.0}]
+    set largest 0.0
+    foreach a $first b $second {
+        foreach edge {rise fall} {
+            set other [crossings $t $b $half $edge]
+            foreach x [crossings $t $a $half $edge] {
+                if {$x < $from || $x > $to} {
+                    continue
+                }
+                set largest [expr {max($largest, abs([nearest $other $x] - $x))}]
+            }
+        }
+    }
+    return $largest
+}
+
 # Margins of the select edges at each re-injection. The select must rise while both mux
 # inputs are low (ring input falling edge to the first of the two rising edges) and fall
 # while both are high (the later rising edge to the ring input's next falling edge).

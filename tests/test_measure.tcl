@@ -487,6 +487,121 @@ test schedule-6 {restart stops lie inside their enable intervals} -body {
     set inside
 } -result 1
 
+# cell 1 figures (benches/post/cell1.tcl)
+
+# waveform on a 1 ps grid from 0 to stop ps: starts at level (0 or 1) and toggles at each
+# time of toggles (ps), each toggle a linear ramp of ramp ps centred on it; levels 0 and vdd
+proc grid {stop} {
+    set t {}
+    for {set i 0} {$i <= $stop} {incr i} {
+        lappend t [expr {$i * 1e-12}]
+    }
+    return $t
+}
+proc wave {stop level toggles ramp {vdd 1.8}} {
+    set v {}
+    set toggles [lsort -real $toggles]
+    for {set i 0} {$i <= $stop} {incr i} {
+        set x $level
+        foreach c $toggles {
+            set start [expr {$c - $ramp / 2.0}]
+            if {$i >= $start + $ramp} {
+                set x [expr {1 - $x}]
+            } elseif {$i > $start} {
+                set f [expr {($i - $start) / double($ramp)}]
+                set x [expr {$x + (1 - 2 * $x) * $f}]
+                break
+            } else {
+                break
+            }
+        }
+        lappend v [expr {$x * $vdd}]
+    }
+    return $v
+}
+
+test nearest-1 {nearest time on either side} -body {
+    list [meas::nearest {1e-9 5e-9 9e-9} 6e-9] [meas::nearest {1e-9 5e-9 9e-9} 7.1e-9]
+} -result {5e-9 9e-9}
+
+test nearest-2 {no times} -body {
+    meas::nearest {} 1e-9
+} -returnCodes error -match glob -result {*empty*}
+
+test first_after-1 {strictly after, none left fails} -body {
+    list [meas::first_after {1 2 3} 2] [catch {meas::first_after {1 2 3} 3}]
+} -result {3 1}
+
+test worst_signed-1 {larger magnitude keeps its sign, in both orders} -body {
+    list [meas::worst_signed -3 2] [meas::worst_signed 2 -3] [meas::worst_signed 3 -2] \
+        [meas::worst_signed -2 3]
+} -result {-3.0 -3.0 3.0 3.0}
+
+test worst_signed-2 {garbled value} -body {
+    meas::worst_signed 1 x
+} -returnCodes error -match glob -result {*}
+
+test transition-1 {20 to 80 % of a 1 ns rise and a 2 ns fall} -body {
+    set t [grid 8000]
+    set rise [wave 8000 0 {2000} 1000]
+    set fall [wave 8000 1 {5000} 2000]
+    list [near [meas::transition $t $rise 1.8 rise 2e-9] 0.6e-9 1e-14] \
+        [near [meas::transition $t $fall 1.8 fall 5e-9] 1.2e-9 1e-14]
+} -result {1 1}
+
+test transition-2 {no edge there, and a wrong edge name} -body {
+    set t [grid 8000]
+    set rise [wave 8000 0 {2000} 1000]
+    list [catch {meas::transition $t $rise 1.8 fall 2e-9}] [catch {meas::transition $t $rise 1.8 up 2e-9}]
+} -result {1 1}
+
+# ring of 500 ps frames at cell 1: p3 falls, p0 rises 60 ps later; p7 rises 5 ps after each
+# p3 fall, p4 falls 40 ps later. At the injection (3000 ps) p0 rises 85 ps after it (25 ps
+# late) and p4 falls 28 ps after refp's rise at 3003 ps (12 ps early).
+proc cell1_waves {} {
+    set falls {300 800 1300 1800 2300}
+    set p3 {}
+    set p0 {}
+    set p7 {}
+    set p4 {}
+    foreach f $falls {
+        lappend p3 $f [expr {$f + 250}]
+        lappend p0 [expr {$f + 60}] [expr {$f + 310}]
+        lappend p7 [expr {$f + 5}] [expr {$f + 255}]
+        lappend p4 [expr {$f + 45}] [expr {$f + 295}]
+    }
+    lappend p0 3085
+    lappend p4 3031
+    return [dict create p3 [wave 4000 1 $p3 20] p0 [wave 4000 0 $p0 20] p7 [wave 4000 0 $p7 20] \
+        p4 [wave 4000 1 $p4 20] refp [wave 4000 0 {3003} 20]]
+}
+
+test injection_error-1 {late rise and early fall, each against its own frame delay} -body {
+    set errors [meas::injection_error [grid 4000] [cell1_waves] 1.8 3000e-12 0 100e-12]
+    near $errors {25e-12 -12e-12} 1e-14
+} -result 1
+
+test injection_error-2 {fewer than four ring edges in the frame} -body {
+    meas::injection_error [grid 4000] [cell1_waves] 1.8 3000e-12 1500e-12 100e-12
+} -returnCodes error -match glob -result {only 2 ring edges*}
+
+test injection_error-3 {a waveform missing} -body {
+    meas::injection_error [grid 4000] [dict remove [cell1_waves] p4] 1.8 3000e-12 0 100e-12
+} -returnCodes error -result {no waveform p4}
+
+test largest_shift-1 {largest edge move inside the window, in both orders} -body {
+    set t [grid 6000]
+    set a [list [wave 6000 0 {1000 2000 5000} 20] [wave 6000 1 {1500 2500} 20]]
+    set b [list [wave 6000 0 {1030 1995 5100} 20] [wave 6000 1 {1490 2500} 20]]
+    list [near [meas::largest_shift $t $a $b 1.8 0 4000e-12] 30e-12 1e-14] \
+        [near [meas::largest_shift $t $b $a 1.8 0 4000e-12] 30e-12 1e-14]
+} -result {1 1}
+
+test largest_shift-2 {sets of other sizes} -body {
+    set t [grid 100]
+    meas::largest_shift $t [list [wave 100 0 {50} 10]] {} 1.8 0 1e-9
+} -returnCodes error -match glob -result {the two sets hold 1 and 0*}
+
 # summary
 
 set passed $tcltest::numTests(Passed)
