@@ -425,6 +425,99 @@ the 10 ps of cell 1's budget, a detector offset of -21.0 ps, and ring edges move
 output were one net inside ``charge_pump``. The pump is now a wrapper around a private
 core with the feedback input as a port, and cp_buffer drives that port.
 
+Crossings of the ranges
+-----------------------
+
+``make crossings`` of 2026-12-22 at commit f7657e2 (schematic, trapezoidal integration,
+cp_buffer's transient on gear) ran each block's shortest bench once at the crossings of
+the specification's ranges, outside CI: ss_hot_low (ss, 1.62 V, 85 C, R and C high),
+ff_cold_high (ff, 1.98 V, 0 C, R and C low), ff_hot_low (ff, 1.62 V, 85 C, R and C low),
+ff_rc_high (ff, 1.98 V, 85 C, R and C high) and ss_rc_low (ss, 1.62 V, 0 C, R and C
+low). Figures against the rows of ``signoff/tdc.toml``; misses are in bold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_hot_low
+     - ff_cold_high
+     - ff_hot_low
+     - ff_rc_high
+     - ss_rc_low
+   * - bias settling (at most 1000 ns)
+     - 120.9 ns
+     - 932.9 ns
+     - 86.4 ns
+     - 781.8 ns
+     - 100.6 ns
+   * - final bias current (2.5 to 10 uA)
+     - 4.69 uA
+     - 5.65 uA
+     - 6.66 uA
+     - 4.69 uA
+     - 5.62 uA
+   * - buffer phase margin (at least 60 degrees)
+     - 88.7
+     - 86.2
+     - 87.3
+     - 87.5
+     - 88.0
+   * - buffer tracking (at most 10 mV)
+     - **22.0 mV**
+     - **25.0 mV**
+     - **34.2 mV**
+     - **22.5 mV**
+     - **28.7 mV**
+   * - pump ratio (0.95 to 1.05)
+     - 0.959 to 1.002
+     - 0.964 to 1.003
+     - **0.901** to 0.978
+     - 0.973 to 1.004
+     - **0.926** to 0.992
+   * - UP and DN overlap (at most 150 ps)
+     - **280.9 ps**
+     - 131.2 ps
+     - **195.5 ps**
+     - 134.5 ps
+     - **308.6 ps**
+   * - ring at 0.4 V (at most 320 MHz)
+     - 187.2 MHz
+     - 140.3 MHz
+     - 283.0 MHz
+     - 160.4 MHz
+     - 163.7 MHz
+   * - ring at VDD - 0.4 V (at least 500 MHz)
+     - **445.1 MHz**
+     - 753.1 MHz
+     - 624.1 MHz
+     - 683.8 MHz
+     - **446.0 MHz**
+   * - ring at VDD (below 800 MHz)
+     - 448.9 MHz
+     - 757.8 MHz
+     - 631.3 MHz
+     - 687.8 MHz
+     - 448.5 MHz
+   * - locked VCTRL from the nearer rail (at least 0.4 V)
+     - 0.765 V
+     - 0.700 V
+     - 0.571 V
+     - 0.693 V
+     - **not measured**
+   * - supply current with EN low (at most 2 uA)
+     - 0.010 uA
+     - 0.007 uA
+     - 0.141 uA
+     - 0.193 uA
+     - 0.004 uA
+
+The misses are those of the sign-off corners, larger at the crossings: the buffer's
+tracking, the pump's overlap and its ratio at the low supply, and the ring's top at the
+slow devices. At ss_rc_low the ring_range post stopped because the lock lay at 0.849 V,
+outside the bracket of 0.895 V to 0.925 V that it predicts from the open-loop points, so
+the lock and its headroom were not measured there; the bench's bracket is to be widened.
+None of these is mended yet; ``range_crossings`` in ``signoff/pending`` lists them.
+
 Run time
 --------
 
