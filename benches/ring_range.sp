@@ -38,13 +38,15 @@ rforce force vctrl 10
 set num_threads=1
 save v(tap0) i(vsupv)
 echo "vctrl period current" > ring_range.txt
-let points = vector(7)
-let periods = vector(7)
-let currents = vector(7)
+let points = vector(9)
+let periods = vector(9)
+let currents = vector(9)
 
-* one run at each control voltage, the last two bracket the lock
+* one run at each control voltage; runs 5 and 6 bracket the lock from the sweep, and runs 7
+* and 8 bracket it again from runs 5 and 6, because the sweep's points lie too far apart where
+* the ring saturates (at ss_rc_low the first bracket missed the lock by 46 mV)
 let index = 0
-while index < 7
+while index < 9
   if index = 0
     let points[0] = 0.4
     let points[1] = 0.7
@@ -71,6 +73,16 @@ while index < 7
     end
     let points[5] = estimate - 0.015
     let points[6] = estimate + 0.015
+  end
+  if index = 7
+    let f0 = 1/periods[5]
+    let f1 = 1/periods[6]
+    let estimate = points[5] + (400e6 - f0)/(f1 - f0)*(points[6] - points[5])
+    if (f1 le f0) or (estimate gt supply - 0.015) or (estimate lt 0.415)
+      let estimate = supply - 0.015
+    end
+    let points[7] = estimate - 0.015
+    let points[8] = estimate + 0.015
   end
   let vset = points[index]
   alter vforce dc = $&vset

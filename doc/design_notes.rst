@@ -503,7 +503,7 @@ low). Figures against the rows of ``signoff/tdc.toml``; misses are in bold.
      - 0.700 V
      - 0.571 V
      - 0.693 V
-     - **not measured**
+     - 0.764 V (rerun, see below)
    * - supply current with EN low (at most 2 uA)
      - 0.010 uA
      - 0.007 uA
@@ -514,9 +514,13 @@ low). Figures against the rows of ``signoff/tdc.toml``; misses are in bold.
 The misses are those of the sign-off corners, larger at the crossings: the buffer's
 tracking, the pump's overlap and its ratio at the low supply, and the ring's top at the
 slow devices. At ss_rc_low the ring_range post stopped because the lock lay at 0.849 V,
-outside the bracket of 0.895 V to 0.925 V that it predicts from the open-loop points, so
-the lock and its headroom were not measured there; the bench's bracket is to be widened.
-None of these is mended yet; ``range_crossings`` in ``signoff/pending`` lists them.
+outside the bracket of 0.895 V to 0.925 V that the deck had set by interpolating the
+sweep, whose points lie 220 mV apart where the ring saturates. The deck now brackets the
+lock a second time from the first bracket's two runs; rerun at ss_rc_low (``signoff sim
+benches/crossings.toml ring_range --corner ss_rc_low``, 2026-12-22) it locks at 0.856 V
+inside its bracket of 0.834 V to 0.864 V, and at tt, ss_cold and ff_hot the lock moved
+by 0.3 mV at most. The other misses are not mended yet; ``range_crossings`` in
+``signoff/pending`` lists them.
 
 Run time
 --------

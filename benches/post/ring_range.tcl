@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] .. .. scripts measure.tcl]
 
-# rows: 0.4 V, 0.7 V, 1.0 V, VDD - 0.4 V, VDD, then two points 30 mV apart around the lock
+# rows: 0.4 V, 0.7 V, 1.0 V, VDD - 0.4 V, VDD, then two points 30 mV apart around the lock from
+# the sweep, and two more around the lock from those two
 set table [meas::read_table [file join $::env(SIGNOFF_DIR) ring_range.txt]]
 foreach name {vctrl period current} {
     if {![dict exists $table $name]} {
@@ -10,8 +11,8 @@ foreach name {vctrl period current} {
 set vctrl [dict get $table vctrl]
 set period [dict get $table period]
 set current [dict get $table current]
-if {[llength $vctrl] != 7} {
-    error "expected 7 control voltages, got [llength $vctrl]"
+if {[llength $vctrl] != 9} {
+    error "expected 9 control voltages, got [llength $vctrl]"
 }
 foreach v $vctrl p $period {
     if {$p <= 0} {
@@ -25,8 +26,8 @@ puts [format "f_high_mhz = %.2f" [expr {1e-6 / [lindex $period 3]}]]
 puts [format "f_vdd_mhz = %.2f" [expr {1e-6 / [lindex $period 4]}]]
 
 # lock at 2.5 ns between the last two runs
-lassign [lrange $vctrl 5 6] v_low v_high
-lassign [lrange $period 5 6] p_low p_high
+lassign [lrange $vctrl 7 8] v_low v_high
+lassign [lrange $period 7 8] p_low p_high
 set vlock [meas::lock_voltage $v_low $p_low $v_high $p_high 2.5e-9]
 if {$vlock < $v_low - 0.03 || $vlock > $v_high + 0.03} {
     error "lock at $vlock V lies outside its bracket $v_low V to $v_high V"
@@ -35,4 +36,4 @@ set k8 [expr {-8.0 * ($p_high - $p_low) / ($v_high - $v_low)}]
 puts [format "vlock_v = %.4f" $vlock]
 puts [format "vlock_headroom_v = %.4f" [expr {min($vlock, $::env(SIGNOFF_VDD) - $vlock)}]]
 puts [format "k8_ps_per_v = %.1f" [expr {$k8 * 1e12}]]
-puts [format "vtoi_ua = %.2f" [expr {1e6 * ([lindex $current 5] + [lindex $current 6]) / 2.0}]]
+puts [format "vtoi_ua = %.2f" [expr {1e6 * ([lindex $current 7] + [lindex $current 8]) / 2.0}]]
