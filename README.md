@@ -46,7 +46,9 @@ their 50 % crossing at the pins.
 
 Schematic figures (the drawn core is not yet in the sign-off configuration), from the
 clean-clone CI run (`make test`, `signoff run signoff/tdc.toml`) of 2026-12-22 at commit
-1c1265c, ngspice 45 on sky130A, with trapezoidal integration and a 12.5 ps step cap.
+1c1265c, ngspice 45 on sky130A, with trapezoidal integration and a 12.5 ps step cap; the
+run at commit 263c950 repeated the convert, settle and start-up figures at tt, ss_cold,
+ff_hot and seed 5, where they were compared, and gave cp_buffer's at every corner.
 Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the mismatch
 column is five fixed seeds at tt. Rows that miss their limit are listed in
 `signoff/pending` with their figure.
@@ -112,26 +114,27 @@ its own ngspice process, because d_cosim does not survive a reset. Figures are c
 by the Tcl post scripts in `benches/post/` with the tested procedures of
 `scripts/measure.tcl`.
 
-| Bench | What it runs | Figures | Simulated time | Wall time of one job (tt / ss_cold) |
+| Bench | What it runs | Figures | Simulated time | ngspice analysis time of one job, tt / ss_cold |
 |---|---|---|---|---|
-| restart | at tt, EN cycled with RST_N held high, rising once with REF low and once with REF high, a stop in every frame | valid_wrong, first codes | 2.43 us | 26.1 min and 3.1 min of post / not run |
-| startup | EN and RST_N rising with REF high, a stop in every frame, 1.42 us window | first_code_ns, bias_ns, valid_wrong | 1.47 us | 17.7 / 18.2 min |
-| settle | lock search, then 30 frames from 30 mV above and from 30 mV below the locked VCTRL, a stop in every frame, the two starts side by side | cycles, sign_changes, start_above_mv, start_below_mv, a, a_max | about 1.7 us | 23.3 / 22.6 min |
-| convert | lock search, 4 frames from the locked VCTRL, then one stop at each code centre, k = 33 n mod 64, two stops a frame, codes read 10 ns after each stop | codes_right, reinjection_step_ps, power_mw, code_latency_ns, lock_error_mv, select margins, phase steps | about 1.13 us | 13.7 / 13.8 min |
-| bias_start | bias with its loads, from EN rising and from a supply ramp | settle_ns, bias_ua | 12.6 us of a small circuit | 1 / 2 s |
-| cp_buffer | the pump's unity-gain buffer, loop broken in .ac, and its tracking with vtoi's currents switching | phase_margin_deg, tracking_mv | 3 x 100 ns | 29 s / stopped early |
-| pump | the charge pump's source and sink over VCTRL, and UP and DN overlap | ratio_min, ratio_max, overlap_ps | short | 44 / 45 s |
-| ring_range | open-loop ring at the pump's lowest and highest VCTRL and at VDD | f_low_mhz, f_high_mhz, f_vdd_mhz, vlock_headroom_v | short | 2.1 / 2.0 min |
-| powerdown | EN low with REF and STOP running, at ff_hot | idd_ua | 225 ns | 1.0 min at ff_hot |
+| restart | at tt, EN cycled with RST_N held high, rising once with REF low and once with REF high, a stop in every frame | valid_wrong, first codes | 2.43 us | 23.6 min, then 3.1 min of post / not run |
+| startup | EN and RST_N rising with REF high, a stop in every frame, 1.42 us window | first_code_ns, bias_ns, valid_wrong | 1.47 us | 18.0 / 18.1 min |
+| settle | lock search, then 30 frames from 30 mV above and from 30 mV below the locked VCTRL, a stop in every frame, the two starts side by side | cycles, sign_changes, start_above_mv, start_below_mv, a, a_max | about 1.7 us | 46.5 / 44.5 min (about half of it CPU, see below) |
+| convert | lock search, 4 frames from the locked VCTRL, then one stop at each code centre, k = 33 n mod 64, two stops a frame, codes read 10 ns after each stop | codes_right, reinjection_step_ps, power_mw, code_latency_ns, lock_error_mv, select margins, phase steps | about 1.13 us | 13.9 / 13.6 min |
+| bias_start | bias with its loads, from EN rising and from a supply ramp | settle_ns, bias_ua | 12.6 us of a small circuit | under 1 s / under 1 s |
+| cp_buffer | the pump's unity-gain buffer, loop broken in .ac, and its tracking with vtoi's currents switching | phase_margin_deg, tracking_mv | 3 x 100 ns | 9 / 10 s |
+| pump | the charge pump's source and sink over VCTRL, and UP and DN overlap | ratio_min, ratio_max, overlap_ps | short | 10 / 10 s |
+| ring_range | open-loop ring at the pump's lowest and highest VCTRL and at VDD, and the lock bracketed twice | f_low_mhz, f_high_mhz, f_vdd_mhz, vlock_headroom_v | 9 runs of 45 ns to 90 ns | 2.5 / 2.2 min (seven runs) |
+| powerdown | EN low with REF and STOP running, at ff_hot | idd_ua | 225 ns | 1.1 min at ff_hot |
 
-Wall times are from the clean-clone CI run of 2026-12-22 at commit 1c1265c on eight cores,
-with eight jobs side by side, so they stand for CPU time except settle's, whose two
-starts ran as two processes; that run took 83.8 minutes and 488 CPU minutes in all, over
-the budget of 240 (signoff_runtime in `signoff/pending`). Every deck now prints its
-ngspice analysis time (`rusage time`, 'Total analysis time' in each run's log), from which
-the next run's CPU times per bench are read. The converter benches cost about 0.7 s of
-CPU a simulated ns with eight runs side by side (923 devices, trapezoidal integration with
-a 12.5 ps step cap).
+Times are the 'Total analysis time' that every deck prints (`rusage time`) in the
+clean-clone CI run of 2026-12-22 at commit 263c950, which took 88.8 minutes on eight cores
+and 493 CPU minutes in all, over the budget of 240 (signoff_runtime in `signoff/pending`).
+ngspice's figure follows elapsed time: settle's two starts, run side by side as sixteen
+processes on eight cores, add up to about twice the job's wall time, so about half of
+settle's figure is CPU time; with eight runs on eight cores the other figures stand for
+CPU time. Other runs shared the machine during part of that CI run. The converter benches cost about 0.7 s of CPU a
+simulated ns (923 devices, trapezoidal integration with a 12.5 ps step cap). The
+ring_range deck has since gained its second bracket (two runs of 45 ns).
 
 ## Documents
 
