@@ -324,7 +324,9 @@ sign-off benches of ``signoff/tdc.toml``.
      - KLU, ``xtrtol=7`` and a 20 ps step limit (2.4 times less CPU on an open-loop run,
        no period moved by more than 1 ps), convert in 33 stop frames instead of 64,
        startup with one enable, the restart at tt alone, and a lock search on the
-       analog part alone. The whole run still exceeds 240 CPU minutes and stands open.
+       analog part alone. The whole run still exceeds 240 CPU minutes and stands open:
+       with the integration of R17 the clean-clone CI run at commit 1c1265c took 83.8
+       minutes and 488 CPU minutes (doc/design_notes.rst, 'Run time').
      - README, bench table and run time
    * - R16
      - The step followed the stop's place in the frame, from -97 ps to +14 ps at tt.
