@@ -27,10 +27,7 @@ set settings {
 }
 set tstop [format %.6e [expr {[schedule::ref_middle 6] + 1e-9}]]
 
-set channel [open [file join $root benches settle.sp] r]
-set body [join [lrange [split [read $channel] \n] 1 end] \n]
-close $channel
-set body [string map [list {$ROOT} $root] $body]
+set body [bench_deck_body $root settle]
 set tran {tran 10p $&tstop 0 12.5p}
 if {[string first $tran $body] < 0} {
     error "benches/settle.sp has no line '$tran'"
@@ -38,20 +35,9 @@ if {[string first $tran $body] < 0} {
 
 set running {}
 foreach {name method cap} $settings {
-    file mkdir $name
-    file delete -force $name/tdc_logic
-    file link -symbolic $name/tdc_logic [file join $root build tdc_logic]
-    set init [open $name/.spiceinit w]
-    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $init
+    bench_folder $name $root
     set deck [open $name/run.sp w]
-    puts $deck "integration study, $method with a $cap step cap"
-    puts $deck ".include $::env(SIGNOFF_HEADER)"
-    puts $deck ".include $::env(SIGNOFF_NETLIST)"
-    foreach parent {select mdll_core tdc_analog tdc} {
-        puts $deck ".include [file join $root spice $parent.spice]"
-    }
-    puts $deck {.model tdc_logic_bridge_cosim d_cosim simulation="ivlng" sim_args=["tdc_logic"] delay=201.2345p}
+    bench_deck_head $deck $root "integration study, $method with a $cap step cap"
     puts $deck ".param vstart=0.715 tstop=$tstop"
     puts $deck [string map [list $tran "option method=$method\ntran 10p \$&tstop 0 $cap"] $body]
     close $deck

@@ -16,32 +16,17 @@ if {$bench ni {convert settle}} {
 set dir [bench_dir]
 cd $dir
 
-# run folder: the logic image under a lower-case local name, and ngspice's start-up settings
-file delete -force tdc_logic
-file link -symbolic tdc_logic [file join $root build tdc_logic]
-set init [open .spiceinit w]
-puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-close $init
+bench_folder . $root
 
 proc deck_body {name} {
     global root
-    set channel [open [file join $root benches $name.sp] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    return [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+    return [bench_deck_body $root $name]
 }
 
 proc run_start {name title parameters body} {
     global root
     set deck [open $name.sp w]
-    puts $deck $title
-    puts $deck ".include $::env(SIGNOFF_HEADER)"
-    puts $deck ".include $::env(SIGNOFF_NETLIST)"
-    foreach parent {select mdll_core tdc_analog tdc} {
-        puts $deck ".include [file join $root spice $parent.spice]"
-    }
-    # output delay off every grid of the benches, see the note in benches/startup.sp
-    puts $deck {.model tdc_logic_bridge_cosim d_cosim simulation="ivlng" sim_args=["tdc_logic"] delay=201.2345p}
+    bench_deck_head $deck $root $title
     dict for {key value} $parameters {
         puts $deck ".param $key=$value"
     }
@@ -159,10 +144,7 @@ if {$bench eq "convert"} {
     # the two starts run side by side, each in its own folder because the deck writes settle.txt
     set channels {}
     foreach {label offset} {above 0.03 below -0.03} {
-        file mkdir $label
-        file delete -force $label/tdc_logic
-        file link -symbolic $label/tdc_logic [file join $root build tdc_logic]
-        file copy -force .spiceinit $label
+        bench_folder $label $root
         cd $label
         set start [format %.5f [expr {$vlock + $offset}]]
         lappend channels $label [run_start settle "settle from $start V" [dict create vstart $start \

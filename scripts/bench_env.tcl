@@ -1,3 +1,5 @@
+# Run folders and decks of the command benches (benches/lock_run.tcl, benches/integration.tcl).
+
 # The folder of a command bench's run, from the variables that signoff sets for it; exits 2
 # when one of them is missing, since the bench cannot include the kit or the netlist then.
 proc bench_dir {} {
@@ -8,4 +10,35 @@ proc bench_dir {} {
         }
     }
     return $::env(SIGNOFF_DIR)
+}
+
+# a folder for one ngspice run: the logic image under a lower-case local name, and ngspice's
+# start-up settings
+proc bench_folder {folder root} {
+    file mkdir $folder
+    file delete -force [file join $folder tdc_logic]
+    file link -symbolic [file join $folder tdc_logic] [file join $root build tdc_logic]
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $init
+}
+
+# a bench deck of benches/ without its title line, with $ROOT expanded
+proc bench_deck_body {root name} {
+    set channel [open [file join $root benches $name.sp] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    return [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+}
+
+# title, kit and netlist, the converter's parents and the logic model, at the head of a deck
+proc bench_deck_head {deck root title} {
+    puts $deck $title
+    puts $deck ".include $::env(SIGNOFF_HEADER)"
+    puts $deck ".include $::env(SIGNOFF_NETLIST)"
+    foreach parent {select mdll_core tdc_analog tdc} {
+        puts $deck ".include [file join $root spice $parent.spice]"
+    }
+    # output delay off every grid of the benches, see the note in benches/startup.sp
+    puts $deck {.model tdc_logic_bridge_cosim d_cosim simulation="ivlng" sim_args=["tdc_logic"] delay=201.2345p}
 }
