@@ -338,6 +338,14 @@ breakpoint. With the delay at 201.2345 ps the three 126 ns runs that had stopped
 (work runs of 2026-12-22 with the study's deck). This was not traced inside ngspice; the
 odd delay is kept in every deck that runs the logic.
 
+**The pump buffer bench stopped under trapezoidal integration.** In the clean-clone run at
+commit 1c1265c, cp_buffer's transient at ff_hot stopped with 'timestep too small' (step
+1.25e-23 s) at 65 ns, where its reference source's edge starts; that deck runs no logic, so
+the bridge delay is not the cause there. Its transient now runs with gear, the setting that
+gave its figures before, and ``signoff sim`` of cp_buffer at the three corners
+(2026-12-22) reproduced them (tracking 21.4 mV, 18.3 mV and 35.0 mV). The cause under
+trapezoidal integration is not found; this is a special case on top of the shared setting.
+
 **Integration error in the re-injection step.** The benches ran with gear integration and
 a 20 ps step cap, chosen on open-loop ring periods, which it moved by 1 ps at most. The
 closed loop is more sensitive: the pump's charge per frame comes from UP and DN pulses a
