@@ -20,11 +20,13 @@ proc meas::numbers {values what} {
     if {[catch {llength $values} count] || $count == 0} {
         error "$what: empty or not a list"
     }
-    set result {}
+    # nan and inf are the only numbers that contain an n
     foreach x $values {
-        lappend result [number $x $what]
+        if {![string is double -strict $x] || [string match -nocase *n* $x]} {
+            error "$what: not a finite number: '$x'"
+        }
     }
-    return $result
+    return [lmap x $values {expr {double($x)}}]
 }
 
 proc meas::integers {values what} {
@@ -89,23 +91,39 @@ proc meas::read_table {path} {
     }
     set columns [llength $names]
 
-    set data [dict create]
-    foreach name $names {
-        dict set data $name {}
+    # every line of numbers is a Tcl list; nan and inf are the only numbers that contain an n
+    for {set column 0} {$column < $columns} {incr column} {
+        set values($column) {}
     }
     set row 1
     foreach line [lrange $lines 1 end] {
         incr row
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $columns} {
-            error "table '$path' line $row: [llength $fields] fields, expected $columns"
+        if {[catch {llength $line} count] || $count != $columns} {
+            error "table '$path' line $row: [regexp -all {\S+} $line] fields, expected $columns"
         }
-        foreach name $names field $fields {
-            if {[catch {number $field x} value]} {
+        set column 0
+        foreach field $line {
+            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
                 error "table '$path' line $row: garbled field '$field'"
             }
-            dict lappend data $name $value
+            lappend values($column) $field
+            incr column
         }
+    }
+    if {[lindex $names 0] eq "time"} {
+        set previous -Inf
+        foreach x $values(0) {
+            if {$x < $previous} {
+                error "table '$path': time goes backwards at $x"
+            }
+            set previous $x
+        }
+    }
+    set data [dict create]
+    set column 0
+    foreach name $names {
+        dict set data $name $values($column)
+        incr column
     }
     return $data
 }
@@ -134,14 +152,24 @@ proc meas::crossings {t v level edge} {
 }
 
 proc meas::value_at {t v time} {
-    lassign [pair $t $v] t v
+    # checks only the samples that it reads, because the posts call it thousands of times on
+    # tables that read_table has checked whole
+    set count [llength $t]
+    if {$count != [llength $v]} {
+        error "time and value lists differ in length ($count and [llength $v])"
+    }
+    if {$count < 2} {
+        error "need at least two samples"
+    }
     set time [number $time "time"]
-    if {$time < [lindex $t 0] || $time > [lindex $t end]} {
-        error "time $time is outside the data ([lindex $t 0] to [lindex $t end])"
+    set first [number [lindex $t 0] "time list"]
+    set last [number [lindex $t end] "time list"]
+    if {$time < $first || $time > $last} {
+        error "time $time is outside the data ($first to $last)"
     }
 
     set low 0
-    set high [expr {[llength $t] - 1}]
+    set high [expr {$count - 1}]
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
         if {[lindex $t $middle] <= $time} {
@@ -150,10 +178,10 @@ proc meas::value_at {t v time} {
             set high $middle
         }
     }
-    set t0 [lindex $t $low]
-    set t1 [lindex $t $high]
-    set v0 [lindex $v $low]
-    set v1 [lindex $v $high]
+    set t0 [number [lindex $t $low] "time list"]
+    set t1 [number [lindex $t $high] "time list"]
+    set v0 [number [lindex $v $low] "value list"]
+    set v1 [number [lindex $v $high] "value list"]
     if {$t1 == $t0} {
         return $v1
     }

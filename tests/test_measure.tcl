@@ -71,6 +71,14 @@ test crossings-6 {lengths differ} -body {
     meas::crossings $triangle_t {0 1 0} 0.25 rise
 } -returnCodes error -match glob -result {*differ in length*}
 
+test read_table-5 {nan in a field} -body {
+    meas::read_table [file join $cases table_nan.txt]
+} -returnCodes error -match glob -result {*garbled field 'nan'*}
+
+test read_table-6 {time out of order} -body {
+    meas::read_table [file join $cases table_backwards.txt]
+} -returnCodes error -match glob -result {*time goes backwards*}
+
 # value_at
 
 test value_at-1 {interpolates} -body {
@@ -83,6 +91,10 @@ test value_at-2 {outside the data} -body {
 
 test value_at-3 {garbled time} -body {
     meas::value_at {0 1 2} {0 10 30} 1.x
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test value_at-4 {garbled value at the read} -body {
+    meas::value_at {0 1 2} {0 1o 30} 1.5
 } -returnCodes error -match glob -result {*not a finite number*}
 
 # settle_time
