@@ -7,7 +7,7 @@ STIMULUS := $(foreach bench,convert settle startup restart,benches/include/$(ben
 
 .PHONY: all logic stimulus test unit signoff pending convert cell1 crossings integration layout clean
 
-all: logic stimulus
+all: logic stimulus layout
 
 logic: build/tdc_logic
 
@@ -26,6 +26,7 @@ unit: all
 	tclsh tests/run_logic.tcl
 
 signoff: all
+	$(SIGNOFF) run signoff/mdll_core.toml
 	$(SIGNOFF) run signoff/tdc.toml
 
 pending:
@@ -34,6 +35,7 @@ pending:
 
 test: unit
 	$(MAKE) --no-print-directory pending
+	$(SIGNOFF) run signoff/mdll_core.toml
 	$(SIGNOFF) run signoff/tdc.toml
 
 convert: all
@@ -61,7 +63,7 @@ integration: all
 	$(SIGNOFF) sim benches/integration.toml integration --corner tt --samples 0 --out build/integration \
 	    2>&1 | tee build/integration.log
 
-# drawn core, outside CI until the drawn ring can lock
+# drawn core
 LAYOUT_CELLS := tap_gate tap_buffer retime_ff select delay_cell mdll_core
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -38,7 +38,7 @@ foreach {name method cap} $settings {
     bench_folder $name $root
     set deck [open $name/run.sp w]
     bench_deck_head $deck $root "integration study, $method with a $cap step cap"
-    puts $deck ".param vstart=0.715 tstop=$tstop"
+    puts $deck ".param vstart=0.715 tstop=$tstop record_taps=0"
     puts $deck [string map [list $tran "option method=$method\ntran 10p \$&tstop 0 $cap"] $body]
     close $deck
     cd $name

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/lock_run.tcl convert|settle
+# usage: tclsh benches/lock_run.tcl convert|settle|model
 # Finds the locked control voltage, then runs the bench's deck from it. Every run is its own
 # ngspice process, because d_cosim does not come back after a reset.
 package require Tcl 8.6
@@ -9,8 +9,8 @@ source [file join $root scripts schedule.tcl]
 source [file join $root scripts bench_env.tcl]
 
 set bench [lindex $argv 0]
-if {$bench ni {convert settle}} {
-    puts stderr "usage: lock_run.tcl convert|settle"
+if {$bench ni {convert settle model}} {
+    puts stderr "usage: lock_run.tcl convert|settle|model"
     exit 2
 }
 set dir [bench_dir]
@@ -114,10 +114,13 @@ puts [format "k8_ns_per_v = %.3f" [expr {$k8 * 1e9}]]
 # its settled VCTRL (lock_start_mismatch in signoff/pending)
 set prelock_frames 6
 set prelock_passes 2
+set record_taps [expr {$bench in {convert model}}]
 set start $estimate
 for {set pass 0} {$pass < $prelock_passes} {incr pass} {
+    # 3 ns past the last frame, so that its crossing 64 is in the record
     run prelock_$pass "closed loop from [format %.4f $start] V" [dict create vstart [format %.5f $start] \
-        tstop [format %.6e [expr {[schedule::ref_middle $prelock_frames] + 1e-9}]]] [deck_body settle]
+        tstop [format %.6e [expr {[schedule::ref_middle $prelock_frames] + 3e-9}]] \
+        record_taps $record_taps] [deck_body settle]
     file rename -force settle.txt prelock_$pass.txt
     set table [meas::read_table prelock_$pass.txt]
     set means {}
@@ -136,6 +139,71 @@ for {set pass 0} {$pass < $prelock_passes} {incr pass} {
 puts [format "vlock_v = %.4f" $vlock]
 puts [format "lock_search_mv = %.2f" [expr {($vlock - $estimate) * 1e3}]]
 
+# the timed model's ring and logic timing from the last three frames of the last closed-loop
+# pass, where the loop has settled
+proc model_timing {table first_frame last_frame} {
+    set t [dict get $table time]
+    set half [expr {[lindex [dict get $table supply] end] / 2.0}]
+    set taps {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend taps [dict get $table tap$k]
+    }
+    set crossings [meas::phase_crossings $t $taps]
+    set starts {}
+    foreach x [meas::crossings $t [dict get $table refp] $half rise] {
+        if {$x > [schedule::ref_middle $first_frame] && $x < [schedule::ref_middle [expr {$last_frame + 1}]]} {
+            lappend starts $x
+        }
+    }
+    set frames [meas::frame_crossings $crossings $starts]
+    set stages [meas::stage_delays $frames]
+    set step [meas::model_step $frames $stages]
+
+    # crossings 0 and 8c + 8 are phase 7, which clocks counter A, and 8c + 4 is phase 3 (counter B)
+    set phase7 {}
+    set phase3 {}
+    foreach times $frames {
+        for {set m 0} {$m < 64} {incr m 4} {
+            if {$m % 8 == 0} {
+                lappend phase7 [lindex $times $m]
+            } else {
+                lappend phase3 [lindex $times $m]
+            }
+        }
+    }
+    set window [expr {4 * $schedule::lsb}]
+    set ref_pins {}
+    foreach start $starts {
+        lappend ref_pins [meas::last_before [meas::crossings $t [dict get $table ref_pin] $half rise] $start]
+    }
+    set stop_pins {}
+    foreach x [meas::crossings $t [dict get $table stop_pin] $half rise] {
+        if {$x > [lindex $starts 0] && $x < [lindex $frames end end]} {
+            lappend stop_pins $x
+        }
+    }
+    set crossing0 {}
+    foreach times $frames pin $ref_pins {
+        lappend crossing0 [expr {[lindex $times 0] - $pin}]
+    }
+    set ps 1e12
+    return [dict create \
+        period_ps [expr {$schedule::period * $ps}] \
+        crossing0_ps [expr {[tcl::mathop::+ {*}$crossing0] / [llength $crossing0] * $ps}] \
+        stage_ps [lmap d $stages {expr {$d * $ps}}] \
+        step_ps [expr {$step * $ps}] \
+        stop_logic_ps [expr {[meas::mean_lag $stop_pins [meas::crossings $t [dict get $table stop_clock] $half rise] 5e-9] * $ps}] \
+        ck_a_ps [expr {[meas::mean_lag $phase7 [meas::crossings $t [dict get $table clock_a] $half rise] $window] * $ps}] \
+        ck_b_ps [expr {[meas::mean_lag $phase3 [meas::crossings $t [dict get $table clock_b] $half rise] $window] * $ps}] \
+        ref_logic_ps [expr {[meas::mean_lag $ref_pins [meas::crossings $t [dict get $table ref_clock] $half rise] 5e-9] * $ps}]]
+}
+if {$record_taps} {
+    set model_timing [model_timing $table [expr {$prelock_frames - 3}] [expr {$prelock_frames - 1}]]
+    dict for {key value} $model_timing {
+        puts "note: model $key [lmap x $value {format %.2f $x}]"
+    }
+}
+
 # the bench from the locked voltage, or from 30 mV either side of it
 if {$bench eq "convert"} {
     run convert "convert from [format %.4f $vlock] V" [dict create vstart [format %.5f $vlock] \
@@ -148,7 +216,7 @@ if {$bench eq "convert"} {
         cd $label
         set start [format %.5f [expr {$vlock + $offset}]]
         lappend channels $label [run_start settle "settle from $start V" [dict create vstart $start \
-            tstop [format %.6e [schedule::settle_end]]] [deck_body settle]]
+            tstop [format %.6e [schedule::settle_end]] record_taps 0] [deck_body settle]]
         cd $dir
     }
     foreach {label channel} $channels {

@@ -780,3 +780,110 @@ proc meas::crossing_position {crossings t} {
         }
     }
 }
+
+# model parameters from a settled closed-loop record
+
+# differential crossings of the tap pairs as {time phase}, sorted: tap k rising over tap k + 4 is
+# phase k rising, and tap k falling under it is phase k + 4 rising
+proc meas::phase_crossings {t taps} {
+    if {[llength $taps] != 8} {
+        error "expected 8 taps, got [llength $taps]"
+    }
+    set result {}
+    for {set k 0} {$k < 4} {incr k} {
+        set high [lindex $taps $k]
+        set low [lindex $taps [expr {$k + 4}]]
+        if {[llength $high] != [llength $low]} {
+            error "taps $k and [expr {$k + 4}] differ in length"
+        }
+        set difference [lmap a $high b $low {expr {$a - $b}}]
+        foreach x [crossings $t $difference 0 rise] {
+            lappend result [list $x $k]
+        }
+        foreach x [crossings $t $difference 0 fall] {
+            lappend result [list $x [expr {$k + 4}]]
+        }
+    }
+    return [lsort -real -index 0 $result]
+}
+
+# crossings 0 to 64 of the frame that each start opens (the reference edge at the mux): crossing
+# 0 is the first crossing after the start, where phase 7 rises, crossing m is phase (m + 7) mod 8,
+# and crossing 64 is the next frame's crossing 0
+proc meas::frame_crossings {crossings starts} {
+    set starts [numbers $starts "frame starts"]
+    set count [llength $crossings]
+    set frames {}
+    foreach start $starts {
+        set first [expr {[lsearch -real -bisect -index 0 $crossings $start] + 1}]
+        if {$first + 64 >= $count} {
+            error "frame at $start: fewer than 65 crossings after it"
+        }
+        set times {}
+        for {set m 0} {$m <= 64} {incr m} {
+            lassign [lindex $crossings [expr {$first + $m}]] time phase
+            set expected [expr {($m + 7) % 8}]
+            if {$phase != $expected} {
+                error "frame at $start: crossing $m is phase $phase, expected $expected"
+            }
+            lappend times $time
+        }
+        lappend frames $times
+    }
+    return $frames
+}
+
+# d_j, the mean time from crossing m to crossing m + 1 over the m with m mod 8 = j, leaving out
+# crossing 63 to 64, which holds the re-injection
+proc meas::stage_delays {frames} {
+    if {[llength $frames] == 0} {
+        error "no frames"
+    }
+    set sums {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0}
+    set counts {0 0 0 0 0 0 0 0}
+    foreach times $frames {
+        if {[llength $times] != 65} {
+            error "a frame holds [llength $times] crossings, expected 65"
+        }
+        set times [numbers $times "crossings"]
+        for {set m 0} {$m < 63} {incr m} {
+            set j [expr {$m % 8}]
+            lset sums $j [expr {[lindex $sums $j] + [lindex $times [expr {$m + 1}]] - [lindex $times $m]}]
+            lset counts $j [expr {[lindex $counts $j] + 1}]
+        }
+    }
+    return [lmap sum $sums count $counts {expr {$sum / $count}}]
+}
+
+# mean re-injection step: where the ring's own crossing 64 would fall (crossing 63 and a mean
+# last stage) less the injected crossing 64; positive when the ring is late
+proc meas::model_step {frames delays} {
+    if {[llength $frames] == 0 || [llength $delays] != 8} {
+        error "need frames and 8 stage delays"
+    }
+    set last [number [lindex $delays 7] "stage delay"]
+    set sum 0.0
+    foreach times $frames {
+        if {[llength $times] != 65} {
+            error "a frame holds [llength $times] crossings, expected 65"
+        }
+        set sum [expr {$sum + [lindex $times 63] + $last - [lindex $times 64]}]
+    }
+    return [expr {$sum / [llength $frames]}]
+}
+
+# mean time from each event of from to the first event of to after it, which must come within
+# limit
+proc meas::mean_lag {from to limit} {
+    set from [numbers $from "from events"]
+    set to [lsort -real [numbers $to "to events"]]
+    set sum 0.0
+    foreach x $from {
+        set y [next_after $to $x]
+        if {$y eq "" || $y - $x > $limit} {
+            error "no event within $limit after $x"
+        }
+        set sum [expr {$sum + $y - $x}]
+    }
+    return [expr {$sum / [llength $from]}]
+}

@@ -614,6 +614,86 @@ test largest_shift-2 {sets of other sizes} -body {
     meas::largest_shift $t [list [wave 100 0 {50} 10]] {} 1.8 0 1e-9
 } -returnCodes error -match glob -result {the two sets hold 1 and 0*}
 
+# model parameters
+
+proc ring_crossings {first spacing count {skip -1}} {
+    set result {}
+    for {set m 0} {$m < $count} {incr m} {
+        if {$m != $skip} {
+            lappend result [list [expr {$first + $m * $spacing}] [expr {($m + 7) % 8}]]
+        }
+    }
+    return $result
+}
+
+# one frame of crossings whose intervals repeat 10 to 17, with 30 into crossing 64
+proc patterned_frame {start} {
+    set times [list $start]
+    for {set m 0} {$m < 64} {incr m} {
+        set interval [expr {$m == 63 ? 30.0 : 10.0 + $m % 8}]
+        lappend times [expr {[lindex $times end] + $interval}]
+    }
+    return $times
+}
+
+test phase_crossings-1 {pairs cross as phases, tap k rising is phase k, falling is phase k + 4} -body {
+    set t [grid 2500]
+    set taps {}
+    foreach {level edges} {0 {500 1700} 0 {800} 1 {} 1 {} 1 {500 1700} 1 {800} 0 {} 0 {}} {
+        lappend taps [wave 2500 $level $edges 100]
+    }
+    set result [meas::phase_crossings $t $taps]
+    list [llength $result] [near [lmap x $result {lindex $x 0}] {500e-12 800e-12 1700e-12} 1e-3] \
+        [lmap x $result {lindex $x 1}]
+} -result {3 1 {0 1 4}}
+
+test phase_crossings-2 {seven taps} -body {
+    meas::phase_crossings {0 1} [lrepeat 7 {0 1}]
+} -returnCodes error -result {expected 8 taps, got 7}
+
+test frame_crossings-1 {crossing 0 is the first after the start} -body {
+    set frames [meas::frame_crossings [ring_crossings 1000 10 200] {995 1635}]
+    list [llength $frames] [lindex $frames 0 0] [lindex $frames 0 64] [lindex $frames 1 0] [llength [lindex $frames 1]]
+} -result {2 1000 1640 1640 65}
+
+test frame_crossings-2 {a crossing missing} -body {
+    meas::frame_crossings [ring_crossings 1000 10 100 20] {995}
+} -returnCodes error -result {frame at 995.0: crossing 20 is phase 4, expected 3}
+
+test frame_crossings-3 {a frame cut short} -body {
+    meas::frame_crossings [ring_crossings 1000 10 60] {995}
+} -returnCodes error -match glob -result {*fewer than 65 crossings*}
+
+test stage_delays-1 {means by position, the injected interval left out} -body {
+    near [meas::stage_delays [list [patterned_frame 0] [patterned_frame 1000]]] {10 11 12 13 14 15 16 17}
+} -result 1
+
+test stage_delays-2 {a short frame} -body {
+    meas::stage_delays [list [lrange [patterned_frame 0] 0 63]]
+} -returnCodes error -match glob -result {*holds 64 crossings*}
+
+test model_step-1 {ring early against the injected edge gives a negative step} -body {
+    set frames [list [patterned_frame 0]]
+    near [meas::model_step $frames [meas::stage_delays $frames]] -13
+} -result 1
+
+test model_step-2 {ring late gives a positive step} -body {
+    set frames [list [patterned_frame 0]]
+    near [meas::model_step $frames {10 11 12 13 14 15 16 40}] 10
+} -result 1
+
+test mean_lag-1 {mean of the lags to the next event} -body {
+    near [meas::mean_lag {0 10 20} {22 3 14} 5] 3
+} -result 1
+
+test mean_lag-2 {an event with no answer within the limit} -body {
+    meas::mean_lag {0 10 20} {3 14 29} 5
+} -returnCodes error -match glob -result {no event within 5*}
+
+test mean_lag-3 {garbled events} -body {
+    meas::mean_lag {0 1x} {3} 5
+} -returnCodes error -match glob -result {*not a finite number*}
+
 # summary
 
 set passed $tcltest::numTests(Passed)
