@@ -5,7 +5,7 @@ RTL := rtl/tdc_logic.sv rtl/tdc_cosim.sv
 STIMULUS := $(foreach bench,convert settle startup restart,benches/include/$(bench)_stop.inc) \
     benches/include/startup_enable.inc benches/include/startup_reset.inc benches/include/restart_enable.inc
 
-.PHONY: all logic stimulus test unit signoff pending convert cell1 crossings integration layout clean
+.PHONY: all logic stimulus test unit signoff pending convert cell1 crossings integration layout flow clean
 
 all: logic stimulus layout
 
@@ -23,6 +23,7 @@ $(STIMULUS): scripts/gen_stimulus.tcl scripts/schedule.tcl
 
 unit: all
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_flow.tcl
 	tclsh tests/run_logic.tcl
 
 signoff: all
@@ -62,6 +63,10 @@ integration: all
 	mkdir -p build
 	$(SIGNOFF) sim benches/integration.toml integration --corner tt --samples 0 --out build/integration \
 	    2>&1 | tee build/integration.log
+
+# routed delays for the co-simulation's bridges, outside CI
+flow:
+	tclsh scripts/flow.tcl -delays flow/routed_delays.txt
 
 # drawn core
 LAYOUT_CELLS := tap_gate tap_buffer retime_ff select delay_cell mdll_core
