@@ -24,6 +24,7 @@ $(STIMULUS): scripts/gen_stimulus.tcl scripts/schedule.tcl
 unit: all
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_flow.tcl
+	tclsh tests/test_noise.tcl
 	tclsh tests/run_logic.tcl
 
 signoff: all
