@@ -5,7 +5,7 @@ RTL := rtl/tdc_logic.sv rtl/tdc_cosim.sv
 STIMULUS := $(foreach bench,convert settle startup restart,benches/include/$(bench)_stop.inc) \
     benches/include/startup_enable.inc benches/include/startup_reset.inc benches/include/restart_enable.inc
 
-.PHONY: all logic stimulus test unit signoff pending convert cell1 crossings integration layout flow clean
+.PHONY: all logic stimulus test unit signoff pending convert cell1 crossings integration layout flow plots clean
 
 all: logic stimulus layout
 
@@ -25,6 +25,8 @@ unit: all
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_flow.tcl
 	tclsh tests/test_noise.tcl
+	tclsh tests/test_model.tcl
+	tclsh tests/test_linearity.tcl
 	tclsh tests/run_logic.tcl
 
 signoff: all
@@ -69,6 +71,12 @@ integration: all
 flow:
 	tclsh scripts/flow.tcl -delays flow/routed_delays.txt
 
+# the datasheet's plots from a whole signoff run's records, outside CI (needs gnuplot)
+RUN ?= build/signoff/tdc
+NAME ?= signoff run in $(RUN)
+plots:
+	tclsh scripts/plots.tcl $(RUN) "$(NAME)"
+
 # drawn core
 LAYOUT_CELLS := tap_gate tap_buffer retime_ff select delay_cell mdll_core
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -84,7 +92,7 @@ build/layout/mdll_core_lvs.spice: spice/mdll_core.spice
 	grep -v '^C' $< > $@
 
 doc/mdll_core_layout.png: build/gds/mdll_core.gds layout/render.py
-	$(PYTHON_EXE) layout/render.py $< $@ 1600
+	$(PYTHON_EXE) layout/render.py $< $@ 900
 
 clean:
 	rm -rf build

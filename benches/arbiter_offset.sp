@@ -210,6 +210,8 @@ carb7 arb7 0 1.68f
 .ic v(arb0)=0 v(arb1)=0 v(arb2)=0 v(arb3)=0 v(arb4)=0 v(arb5)=0 v(arb6)=0 v(arb7)=0
 
 .csparam supply={vdd}
+* the locked control voltage when the bench that runs this deck has found it, else 0
+.csparam given_lock={given_lock}
 
 .control
 set num_threads=1
@@ -222,7 +224,8 @@ let mid = supply/2
 let low_level = 0.2*supply
 let high_level = 0.8*supply
 
-* lock search, as in benches/jitter.sp; the last run also gives the ring node's edges
+* lock search, as in benches/jitter.sp, unless the lock is given; the last run also gives the
+* ring node's edges
 echo "vctrl period" > arbiter_lock.txt
 let points = vector(5)
 let periods = vector(5)
@@ -235,8 +238,15 @@ let trial = 0
 let k = 0
 let points[0] = 0.7
 let points[1] = 0.9
+let runs = 6
+if given_lock > 0
+  * one run at the given lock for the ring node's edges
+  let points[0] = given_lock
+  let lock[0] = given_lock
+  let runs = 1
+end
 let index = 0
-while index < 6
+while index < runs
   if index > 1
     let best = 0
     let second = 1

@@ -108,12 +108,12 @@ puts [format "k8_ns_per_v = %.3f" [expr {$k8 * 1e9}]]
 
 # closed loop from the estimate with a stop in every frame, frame by frame means of the
 # control voltage; while the last frame still moves by more than 0.5 mV the loop runs once
-# more from the geometric limit of its last three frames. Two passes at most: in the
+# more from the geometric limit of its last three frames. Three passes at most: in the
 # clean-clone run of 2026-12-22 at commit 1c1265c six of the eight corners and seeds met the
-# exit at the second pass, and seed 5, which did not, started its convert run 3.97 mV from
-# its settled VCTRL (lock_start_mismatch in signoff/pending)
+# exit at the second pass, and seed 5, cut off after two, started its convert run 3.97 mV
+# from its settled VCTRL
 set prelock_frames 6
-set prelock_passes 2
+set prelock_passes 3
 set record_taps [expr {$bench in {convert model}}]
 set start $estimate
 for {set pass 0} {$pass < $prelock_passes} {incr pass} {
@@ -197,18 +197,75 @@ proc model_timing {table first_frame last_frame} {
         ck_b_ps [expr {[meas::mean_lag $phase3 [meas::crossings $t [dict get $table clock_b] $half rise] $window] * $ps}] \
         ref_logic_ps [expr {[meas::mean_lag $ref_pins [meas::crossings $t [dict get $table ref_clock] $half rise] 5e-9] * $ps}]]
 }
+# the arbiters' sampling instants from their own block run, through the real stop path
+proc arbiter_timing {vlock} {
+    global root dir
+    set folder [file join $dir arbiter]
+    bench_folder $folder $root
+    cd $folder
+    set deck [open arbiter_offset.sp w]
+    puts $deck "arbiter sampling instants through the stop path"
+    puts $deck ".include $::env(SIGNOFF_HEADER)"
+    puts $deck ".include $::env(SIGNOFF_NETLIST)"
+    puts $deck ".param given_lock=[format %.5f $vlock]"
+    puts $deck [bench_deck_body $root arbiter_offset]
+    close $deck
+    set status [catch {exec ngspice -b arbiter_offset.sp >arbiter_offset.log 2>arbiter_offset.err} message]
+    cd $dir
+    if {$status != 0} {
+        error "arbiter run: ngspice failed: $message"
+    }
+    set env_dir $::env(SIGNOFF_DIR)
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root benches post arbiter_offset.tcl]} output]
+    set ::env(SIGNOFF_DIR) $env_dir
+    if {$status != 0} {
+        error "arbiter run: post failed: $output"
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    set samples {}
+    for {set k 0} {$k < 8} {incr k} {
+        if {![dict exists $figures sample_ps_$k]} {
+            error "arbiter run: no sample_ps_$k"
+        }
+        lappend samples [dict get $figures sample_ps_$k]
+    }
+    if {![dict exists $figures arbiter_ps]} {
+        error "arbiter run: no arbiter_ps"
+    }
+    return [dict create sample_ps $samples arbiter_ps [dict get $figures arbiter_ps]]
+}
+
+# The logic sees every input 10 ps after its analog node crosses VDD/2 (the input bridges) and
+# drives its outputs 201.2345 ps after its registers change (d_cosim's delay); its registers
+# have no delay of their own in the co-simulation.
+set bridge_ps 10.0
 if {$record_taps} {
-    set model_timing [model_timing $table [expr {$prelock_frames - 3}] [expr {$prelock_frames - 1}]]
-    dict for {key value} $model_timing {
+    set model_parameters [model_timing $table [expr {$prelock_frames - 3}] [expr {$prelock_frames - 1}]]
+    foreach key {stop_logic_ps ck_a_ps ck_b_ps ref_logic_ps} {
+        dict set model_parameters $key [expr {[dict get $model_parameters $key] + $bridge_ps}]
+    }
+    set arbiters [arbiter_timing $vlock]
+    dict set model_parameters sample_ps [dict get $arbiters sample_ps]
+    dict set model_parameters arbiter_ps [expr {[dict get $arbiters arbiter_ps] + $bridge_ps}]
+    dict set model_parameters output_delay_ps 201.2345
+    dict set model_parameters internal_delay_ps 0
+    dict for {key value} $model_parameters {
         puts "note: model $key [lmap x $value {format %.2f $x}]"
     }
 }
 
-# the bench from the locked voltage, or from 30 mV either side of it
+# the bench from the locked voltage, or from 30 mV either side of it; the model bench has
+# no deck of its own
 if {$bench eq "convert"} {
     run convert "convert from [format %.4f $vlock] V" [dict create vstart [format %.5f $vlock] \
         tstop [format %.6e [schedule::convert_end]]] [deck_body convert]
-} else {
+} elseif {$bench eq "settle"} {
     # the two starts run side by side, each in its own folder because the deck writes settle.txt
     set channels {}
     foreach {label offset} {above 0.03 below -0.03} {
@@ -228,4 +285,9 @@ if {$bench eq "convert"} {
 }
 cd $root
 set ::vlock $vlock
-source [file join $root benches post $bench.tcl]
+if {$bench ne "model"} {
+    source [file join $root benches post $bench.tcl]
+}
+if {$bench in {convert model}} {
+    source [file join $root benches post model[expr {$bench eq "convert" ? "_agree" : ""}].tcl]
+}

@@ -186,17 +186,28 @@ current of 0 uA.
 Layout
 ------
 
-**The drawn core is too slow to lock.** ``layout/mdll_core.tcl`` draws the five leaf cells
-and the core in one row over a routing channel, and every cell passes DRC and LVS
-(``signoff run`` on a design-time analog configuration, ``--only drc,lvs,pex``). Each
-phase wire is lengthened to the longest run (95.5 um) with VSS shields between the wires,
-which keeps the eight phase nodes within 2.8 % of each other, but at about 42 fF each
-against the 2 fF that the schematic estimates and about 8 fF of device load. The
-extracted ring runs at 122 MHz with VCTRL at 1.8 V at tt, against 742 MHz for the
-schematic without wire estimates, so the drawn core is not yet in the sign-off
-configuration. A compact floorplan with each stage's taps beside it and a folded ring,
-or ring devices sized for the drawn load, is needed. TAP5 also carries 22 fF against
-about 10 fF on the other taps, because the select sits next to cell 1.
+**The drawn core is too slow to lock.** ``layout/mdll_core.tcl`` draws the leaf cells
+and the core from the kit's generators. The core stacks three rows: cells 1 and 2 above,
+the tap row with the select, its flip-flop, the tap buffers and the second-level gates in
+the middle, and cells 4 and 3 below, each ring row with a dummy at both ends. Cells 2 and
+3 are mirrored, so the phase pins of every cell meet in the middle, and the rows are
+joined on met2 bands that lie over the nfet rows. Each phase node carries 19.5 fF to
+22.8 fF of wiring (15.2 % spread), against 42 fF in the earlier single row over a
+channel, where each phase wire was lengthened to 95.5 um between VSS shields. Of the
+new figure, about 13 fF to 15 fF lies inside the two delay cells on the node (9.5 fF to
+11.3 fF on the driver's output channel wiring, 3.5 fF to 4.0 fF on the receiver's input),
+5.5 fF to 7.7 fF on the band and its verticals, and 1.4 fF in the tap buffer. The extracted
+ring runs at 200.9 MHz at tt, 139.5 MHz at ss_cold and 260.0 MHz at ff_hot with VCTRL at
+VDD - 0.4 V (``signoff run signoff/mdll_core.toml`` of 2026-12-23), against the 500 MHz
+of core_ring_high, so the drawn core is not yet in the sign-off configuration.
+
+A single ring row was tried with these leaf cells (at an earlier device order of the
+delay cell) and gave band wires of 48 um to 76 um, against 20 um to 39 um for the stacked
+rows, because two of the four links of a ring in one row must pass over a whole cell. The remaining load is mostly the delay
+cell's own routing channel (22 tracks), which every phase vertical crosses. Shared
+diffusion on the output nodes and a shorter channel, or ring devices sized for the drawn
+load, are needed. TAP5 carries 12.6 fF against 4.2 fF to 8.3 fF on the other taps,
+because the select sits next to cell 1.
 
 **A Tcl procedure named snap broke the device generator.** It replaced Magic's own
 ``snap`` command, which the generator calls, and nothing was drawn. It is now
@@ -229,6 +240,37 @@ starving devices cut the leakage path.
 
 Logic
 -----
+
+**The logic misses 400 MHz at the slow Liberty corner.** The stock OpenROAD flow
+(``tclsh scripts/flow.tcl``, 2026-12-23) routes the logic on sky130hd with no violation
+and 0.141 ns of hold slack, but with the 5 % derate the setup slack is -1.891 ns at
+ss_100C_1v60 (+0.592 ns at ff_n40C_1v95). The decode from the held arbiter word through
+the majority filter and the encoder into ``code_age``, ``valid`` and ``code`` takes about
+4 ns against the 2.5 ns ring period. Counter A reaches the stop capture 0.72 ns late,
+because the CK_A tree is 0.31 ns longer than the stop tree and the flow buffered the
+heavily loaded count. HOLD reaches its port 0.71 ns late and CODE 0.57 ns late.
+
+**The decode moved ahead of the held copy.** To take the 4 ns decode out of one ring
+period, the arbiter word is now decoded (majority filter, the three fine bits, one edge in
+a half, a half without an edge) before the copy that the decode reads, the same-frame
+compare of each captured count is registered beside the held capture, the wrap and the
+hold-off flags are registered a cycle ahead, and counter A has a light copy that only the
+stop capture reads. The flow run of 2026-12-23 03:47 UTC gives -0.639 ns of setup slack
+at ss_100C_1v60 (from -1.891 ns), 0.114 ns of hold slack and no route violation. What
+still misses is the output budget, because CODE and VALID leave their registers about
+1.9 ns after the CK_A edge at the port (0.74 ns of clock tree, 0.84 ns of clock-to-Q and
+0.25 ns of output buffer) against half a ring period, HOLD misses its budget by 0.46 ns,
+and counter A's copy reaches the stop capture 0.21 ns late. tests/run_logic.tcl and the
+logic benches give the same results as before the change.
+
+**Counter A's copy had no reset.** The first cut of the copy had no reset, to shorten its
+clock-to-Q, and was cleared by ck_a edges while HOLD was high (-0.588 ns of setup slack in
+the flow run of 03:20 UTC). The logic benches passed, because the model's parked ring
+clocks ck_a on every reference edge, but the restart run at tt (signoff sim of 2026-12-23)
+read three codes of its first start with the coarse bits unknown and VALID high
+(valid_wrong 3, codes 61, 30 and 63, all read from counter A). The copy now has the
+reset of the rest of the logic. Why the transistor run gave counter A no clearing edge
+before the launch was not found.
 
 **No coarse split fits 0.7 ns of clock-tree skew.** Each counter is read in a window of
 four crossings (1.25 ns), and the spread of clock-to-Q plus setup or hold between the
@@ -433,6 +475,68 @@ the 10 ps of cell 1's budget, a detector offset of -21.0 ps, and ring edges move
 output were one net inside ``charge_pump``. The pump is now a wrapper around a private
 core with the feedback input as a port, and cp_buffer drives that port.
 
+Timed model
+-----------
+
+The timed real-number model (``model/tdc_model.sv``) drives the same ``rtl/tdc_logic.sv``
+as the transistors. Its ring crossings come from eight stage delays and the re-injection
+step, its stop from the arbiters' sampling instants, and its logic clocks from measured
+tap-gate delays. The model bench and the convert bench take these from their own block
+runs: the last closed-loop pass of the lock search (three frames with the loop settled,
+the differential crossings of the tap pairs against the REF pin) and the arbiter search
+through the stop path. The convert bench never reads its own convert run for the model.
+
+Work runs of the model bench of 2026-12-23 (schematic block runs) gave DNL 0.125 LSB,
+0.063 LSB and 0.125 LSB and INL 0.178 LSB, 0.120 LSB and 0.146 LSB at tt, ss_cold and
+ff_hot. The stage delays alternate between the rising and falling halves of the ring
+(332 ps and 294 ps at tt), and the model's transfer sits 0.01 LSB early at tt, 0.31 LSB
+early at ss_cold and 0.48 LSB late at ff_hot, where the code centres then lie near the
+model's code edges. The sweep's resolution is 1/16 LSB, so DNL reads in steps of
+0.0625 LSB.
+
+**The model's driver rejected measured parameters.** It compared its launching reference
+edge with the expected time by exact equality of reals, which a parameter set of measured
+delays failed by rounding. The edge is now compared within 1 fs.
+
+**A planted fault must move the model.** A first patch wrote phase 5's tap buffer out
+device by device with a wider first stage. With only the n device tenfold (4.2 um) the
+model's DNL at tt rose from 0.125 LSB to 0.44 LSB, inside the 0.5 LSB limit; with both
+devices tenfold the extra load on the ring node stopped the lock search at ss_cold, where
+the ring already locks near its top speed. That patch was dropped. The planted fault is
+now ``tests/faults/long_tap_buffer.patch``: phase 2's tap buffer written out with its
+output stage typed l=1.8 for l=0.18. In signoff sim runs of the model bench on a patched
+copy (2026-12-23, tt, ss_cold and ff_hot, schematic) tap 2 crosses out of its place in
+the phase order at all three corners, so the block run that times the crossings stops
+('crossing 3 is phase 3, expected 2' at tt and ss_cold, 'crossing 1 is phase 6, expected
+0' at ff_hot) and the rows dnl and inl fail with no figure. The fault is caught by the
+bench stopping, not by a DNL figure beyond its limit; a milder slip that keeps the phase
+order but moves a code edge by more than 0.375 LSB at every corner was not tried.
+
+Jitter and matching estimates
+-----------------------------
+
+**Jitter.** ngspice has no periodic noise analysis and its devices are silent in
+transient, so the jitter row is an estimate from ``.noise`` (bench ``jitter``): one
+delay stage with its real loads, biased at its switching point at the control voltage
+for 400 MHz, its output noise integrated from 1.2 MHz (the loop's bandwidth at the
+lowest loop gain of the budget) to the stage's own bandwidth, divided by the output
+slew, and accumulated over 64 transitions as uncorrelated noise. Work runs of
+2026-12-23 (schematic) gave 0.040 LSB at tt, 0.014 LSB at ss_cold and 0.094 LSB at
+ff_hot against the stretch limit of 0.05 LSB. About 90 % of the in-band noise at tt and
+ff_hot comes from the bias and the control stage, which every stage shares, so it is not
+independent from one transition to the next, and the bench also prints a bound that adds
+that part in step (0.31 LSB at tt). The kit's res_high_po model card says isnoisy=0, but
+the resistors do make noise in ngspice 45 (a single 14 kohm resistor gave its thermal
+15.2 nV/sqrt(Hz)), and the post fails when the bias resistors are silent.
+
+**Arbiter sampling.** The arbiters' sampling instants are found by a successive
+approximation of each data pair's crossing against its arbiter's decision through the
+real stop path (``benches/arbiter_offset.sp``). Without mismatch the eight instants are
+equal (1182.3 ps after the STOP pin at tt, 1579.2 ps at ss_cold, 962.4 ps at ff_hot);
+with two fixed mismatch seeds at tt they spread over 18.8 ps and 18.4 ps, against the
+10 ps arbiter share of the code budget (work runs of 2026-12-23). The tap buffers and
+the arbiter input pairs are not yet sized for matching.
+
 Crossings of the ranges
 -----------------------
 
@@ -563,5 +667,17 @@ at the end, with 3 more for its post script to read its record. The corners and 
 simulate about 36.6 us in all, at about 0.7 s of CPU a simulated ns with eight runs side
 by side. The row ``signoff_runtime`` stays in ``signoff/pending`` with these figures. What
 is left to try: fewer, wider dummy devices (the 40 dummy arbiter loads in ``ref_path``
-alone are 4 % of the devices), a restart window ending a few frames after its first valid
-code, and a faster table reader for the posts.
+alone are 4 % of the devices) and a restart window ending a few frames after its first valid
+code.
+
+4. The posts' table reader checked every number through a procedure call, and
+   ``value_at`` checked both whole lists on every call. The reader now parses each line
+   as a list and checks each field once, and ``value_at`` checks only the samples that
+   it reads (``read_table`` checks the time order once). The restart post read its
+   43 MB record in 3 min 19 s and now in 2.1 s, the convert post at tt took 48 s and now
+   33 s, with the same figures (posts rerun on the records of the clean-clone run at
+   commit 263c950).
+
+The model bench, the converter's block runs for the model (one run of the arbiter search
+in each convert and model job) and a third closed-loop pass where the second does not
+settle add to the run, so the whole run stays above 240 CPU minutes.

@@ -385,3 +385,53 @@ sign-off benches of ``signoff/tdc.toml``.
        cap and of the reference period, to 201.2345 ps; the runs that had stopped ran
        to their end.
      - ``make integration`` (gear and trapezoidal 10 ps runs); startup and restart
+   * - R19
+     - The routed logic misses setup at ss_100C_1v60 by 1.891 ns with the 5 % derate: the
+       decode from the held arbiter word into the code and VALID registers takes about
+       4 ns of the 2.5 ns ring period, and counter A reaches the stop capture 0.72 ns late
+       because the CK_A tree is 0.31 ns longer than the stop tree.
+     - high
+     - The arbiter word is decoded before it is copied (``fine_held``, ``one_edge_held``,
+       ``half_without_edge``), the same-frame compare is registered beside the held
+       capture, the wrap and the hold-off flags are registered, and counter A keeps a light
+       copy for the stop capture. The slack is now -0.639 ns, on the CODE, VALID and HOLD
+       outputs against their half-period budgets and on counter A's copy into the stop
+       capture (-0.21 ns); listed (``flow_setup_slack``).
+     - ``flow``
+   * - R20
+     - At the slow corner's register delays the worst code settles 10.37 ns after the stop
+       (11.07 ns with 0.7 ns clock trees), over the 10 ns of the pin table.
+     - medium
+     - Listed (``logic_latency``); the decode needs one CK_A edge fewer.
+     - ``logic`` (listed misses)
+   * - R21
+     - The drawn core's phase wiring (about 42 fF a node) slows the extracted ring to
+       121 MHz at VCTRL = VDD - 0.4 V at tt.
+     - high
+     - The core is now three stacked rows with the taps between the ring rows (19.5 fF to
+       22.8 fF a node, 200.9 MHz at tt, ``signoff run signoff/mdll_core.toml`` of
+       2026-12-23); most of what is left lies inside the delay cell's routing channel. The
+       core stays schematic in ``signoff/tdc.toml``; listed (``core_ring_high``,
+       ``mdll_core_layout``).
+     - ``signoff/mdll_core.toml``: ``core_ring``
+   * - R22
+     - The model's driver compared its launching reference edge with an exact real
+       equality, and a measured parameter set (sums of real delays) failed it.
+     - low
+     - The edge is compared within 1 fs.
+     - ``model``
+   * - R23
+     - With two fixed mismatch seeds at tt the arbiters' sampling instants spread over
+       18.8 ps against the 10 ps arbiter share of the code budget.
+     - medium
+     - Not yet sized; the model takes each arbiter's instant from its own search, so the
+       spread shows in DNL and in the model's agreement.
+     - ``model`` and ``convert`` (block run ``arbiter_offset``)
+   * - R24
+     - The jitter estimate at ff_hot is 0.094 LSB against the 0.05 LSB stretch limit, and
+       about 90 % of the stage's in-band noise comes from the shared bias and control
+       stage.
+     - low
+     - Stretch row, printed only; the bound that adds the shared part in step is printed
+       beside it.
+     - ``jitter``

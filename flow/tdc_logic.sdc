@@ -46,10 +46,10 @@ set stop_b [matching_registers {stop_b[*]*}]
 set stop_toggle [matching_registers {stop_toggle$*}]
 set stop_capture [concat $stop_a $stop_b $stop_toggle]
 set stop_first [matching_registers {stop_sync[0]*}]
-set stop_copies [matching_registers {stop_a_held[*]*} {stop_b_held[*]*}]
-set arb_copies [matching_registers {arb_held[*]*}]
+set stop_copies [matching_registers {stop_a_held[*]*} {stop_b_held[*]*} {same_frame_a$*} {same_frame_b$*}]
+set arb_copies [matching_registers {fine_held[*]*} {one_edge_held[*]*} {half_without_edge$*}]
 set ref_fell [matching_registers {ref_fell$*}]
-set hold [matching_registers {hold$*}]
+set hold [matching_registers {launched$*}]
 set counter_b [concat $count_b [matching_registers {tc$*}]]
 
 # coarse split

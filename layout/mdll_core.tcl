@@ -12,19 +12,20 @@ foreach cell $cells { file delete $gds_dir/$cell.gds }
 # placement grid, in um
 # every leaf cell is one row: vss rail, nfet row, channel, pfet row, vdd rail
 # nfet terminals reach the lower channel tracks on met1, pfet terminals the upper ones,
-# and met3 verticals join the two halves and leave the cell at its bottom edge
+# and met3 verticals join the two halves. blocks stack rows of leaf cells and wire them
+# on met2 bands laid over the device rows, which hold no met2 of their own.
 array set grid {
     rail     0.40
     gap      0.34
     pitch    0.48
-    track    0.32
+    wire     0.20
     column   0.16
     clear    0.28
     slot     0.70
-    matched  0.96
-    narrow   0.20
-    margin   0.50
-    tie      2.40
+    margin   0.15
+    band     0.60
+    abut     0.20
+    split    0.60
 }
 
 proc on_grid {value} {
@@ -190,20 +191,23 @@ proc rail_of {type} {
     return [expr {$type eq "p" ? "VDD" : "VSS"}]
 }
 
-proc plan_row {cell devices ports order {near {}}} {
+proc plan_row {cell devices ports style {order {}} {flipped {}} {near {}}} {
     global plan grid
 
-    # placement, in the given order and then the schematic's
+    # placement, in the given order and then the schematic's. a flipped device swaps its
+    # source and drain, which LVS permutes.
     set ranked {}
     foreach dev $devices {
         set index [lsearch -exact $order [dict get $dev name]]
         if {$index < 0} { set index [expr {1000 + [llength $ranked]}] }
+        if {[dict get $dev name] in $flipped} {
+            set dev [dict replace $dev s [dict get $dev d] d [dict get $dev s]]
+        }
         lappend ranked [list $index $dev]
     }
     set cursor(p) 0.0
     set cursor(n) 0.0
     set placed {}
-    set terminals {}
     set ranked [lsort -integer -index 0 $ranked]
     foreach item $ranked {
         set last([dict get [lindex $item 1] type]) [dict get [lindex $item 1] name]
@@ -226,37 +230,80 @@ proc plan_row {cell devices ports order {near {}}} {
             s [expr {$x + $gx1 - $grid(clear) - $half}] \
             g [expr {$x + ($gx1 + $gx2) / 2}] \
             d [expr {$x + $gx2 + $grid(clear) + $half}]]
+        lappend placed [list $dev $geo $x $columns]
+    }
+    set width [expr {max($cursor(p), $cursor(n)) + 0.17 + $grid(gap)}]
+
+    # a drain that faces its neighbour's source on the same net is joined to it on met1
+    # across the shared ring side, and only the drain is routed further
+    set jumpers {}
+    set joined [dict create]
+    set previous(p) -1
+    set previous(n) -1
+    set index 0
+    foreach item $placed {
+        set dev [lindex $item 0]
+        set type [dict get $dev type]
+        if {$previous($type) >= 0} {
+            set net [dict get [lindex $placed $previous($type) 0] d]
+            if {$net eq [dict get $dev s] && $net ne [rail_of $type]} {
+                lappend jumpers [list $previous($type) $index]
+                dict set joined $index,s 1
+            }
+        }
+        set previous($type) $index
+        incr index
+    }
+
+    # terminals off the rails
+    set nets [dict create]
+    set index 0
+    foreach item $placed {
+        lassign $item dev geo x columns
+        set type [dict get $dev type]
         foreach {side cx} $columns {
             set net [dict get $dev $side]
             if {$net eq [rail_of $type]} continue
             if {$net in {VDD VSS}} {
                 error "$cell: [dict get $dev name] ties $side to the other rail"
             }
-            lappend terminals [list $net $type $cx]
+            if {[dict exists $joined $index,$side]} continue
+            dict lappend nets $net [list $type $cx $index $side]
         }
-        lappend placed [list $dev $geo $x $columns]
-    }
-    set width [expr {max($cursor(p), $cursor(n)) + 0.17 + $grid(gap)}]
-
-    # nets: columns per half, and one met3 vertical where a net needs both halves or leaves the cell
-    set nets [dict create]
-    foreach t $terminals {
-        lassign $t net type cx
-        dict lappend nets $net $type $cx
+        incr index
     }
     foreach port $ports {
         if {$port ni {VDD VSS} && ![dict exists $nets $port]} {
             error "$cell: port $port has no device"
         }
     }
+
+    # a net needs a vertical where it has both halves or is a port, and a track in each
+    # half that it must join or leave; a single terminal that is no port needs neither
+    set routed [dict create]
     set slots {}
     set verticals [dict create]
+    set halves [dict create]
     dict for {net items} $nets {
-        set types [dict keys [dict create {*}$items]]
-        set port [expr {$net in $ports}]
-        if {!$port && [llength $types] == 1} continue
+        set count(p) 0
+        set count(n) 0
+        foreach item $items { incr count([lindex $item 0]) }
+        set vertical [expr {$net in $ports || ($count(p) && $count(n))}]
+        set used {}
+        foreach type {p n} {
+            if {$count($type) && ($vertical || $count($type) > 1)} { lappend used $type }
+        }
+        if {![llength $used]} continue
+        dict set halves $net $used
         set xs {}
-        foreach {type cx} $items { lappend xs $cx }
+        foreach item $items {
+            lassign $item type cx index side
+            if {$type in $used} {
+                dict set routed $index,$side 1
+                lappend xs $cx
+            }
+        }
+        if {!$vertical} continue
         set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
         set best ""
         for {set k 0} {$k < 400} {incr k} {
@@ -273,19 +320,15 @@ proc plan_row {cell devices ports order {near {}}} {
     # spans, then left-edge track assignment in each half
     set spans(p) {}
     set spans(n) {}
-    dict for {net items} $nets {
-        set half_xs(p) {}
-        set half_xs(n) {}
-        foreach {type cx} $items { lappend half_xs($type) $cx }
-        if {[dict exists $verticals $net]} {
-            set vx [dict get $verticals $net]
-            if {[llength $half_xs(p)]} { lappend half_xs(p) $vx }
-            lappend half_xs(n) $vx
-        }
-        foreach type {p n} {
-            if {![llength $half_xs($type)]} continue
-            lappend spans($type) [list $net [expr {[tcl::mathfunc::min {*}$half_xs($type)] - 0.25}] \
-                [expr {[tcl::mathfunc::max {*}$half_xs($type)] + 0.25}]]
+    dict for {net used} $halves {
+        foreach type $used {
+            set xs {}
+            foreach item [dict get $nets $net] {
+                if {[lindex $item 0] eq $type} { lappend xs [lindex $item 1] }
+            }
+            if {[dict exists $verticals $net]} { lappend xs [dict get $verticals $net] }
+            lappend spans($type) [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]]
         }
     }
     # nets named near get their own tracks next to the devices, in the order given for each half
@@ -319,15 +362,16 @@ proc plan_row {cell devices ports order {near {}}} {
         set count($type) [llength $ends]
     }
 
-    set plan($cell) [dict create kind row width $width placed $placed nets $nets \
-        verticals $verticals tracks $tracks lower $count(n) upper $count(p) ports $ports bottom 0.0]
+    set plan($cell) [dict create kind row style $style width $width placed $placed \
+        verticals $verticals tracks $tracks lower $count(n) upper $count(p) ports $ports \
+        jumpers $jumpers routed $routed]
     return $plan($cell)
 }
 
-# common row height, from the tallest devices and the busiest channel
+# row heights of a style, from its tallest devices and busiest channel
 
-proc set_height {cells} {
-    global plan grid height
+proc set_height {style cells} {
+    global plan grid heights
     set ntop 0.0
     set pheight 0.0
     set count 0
@@ -343,46 +387,55 @@ proc set_height {cells} {
         }
         set count [expr {max($count, [dict get $plan($cell) lower] + [dict get $plan($cell) upper])}]
     }
-    set height(channel) [expr {$grid(rail) / 2 + $ntop + 0.085 + $grid(margin)}]
-    set height(tracks) $count
-    set height(well) [expr {$height(channel) + $count * $grid(pitch) + $grid(margin)}]
-    set height(cell) [on_grid [expr {$height(well) + 0.085 + $pheight + $grid(rail) / 2}]]
-    set height(well) [expr {$height(well) - 0.25}]
+    set channel [expr {$grid(rail) / 2 + $ntop + 0.085 + $grid(margin)}]
+    set well [expr {$channel + $count * $grid(pitch) + $grid(margin)}]
+    set top [on_grid [expr {$well + 0.085 + $pheight + $grid(rail) / 2}]]
+    set heights($style) [dict create channel $channel tracks $count well [expr {$well - 0.25}] cell $top]
 }
 
-proc track_y {type index} {
-    global grid height
+proc track_y {style type index} {
+    global grid heights
+    set channel [dict get $heights($style) channel]
     if {$type eq "n"} {
-        return [expr {$height(channel) + ($index + 0.5) * $grid(pitch)}]
+        return [expr {$channel + ($index + 0.5) * $grid(pitch)}]
     }
     # upper tracks count down from the top of the channel
-    return [expr {$height(channel) + ($height(tracks) - $index - 0.5) * $grid(pitch)}]
+    set count [dict get $heights($style) tracks]
+    return [expr {$channel + ($count - $index - 0.5) * $grid(pitch)}]
 }
 
 proc draw_row {cell} {
-    global plan grid height
+    global plan grid heights
     set p $plan($cell)
+    set style [dict get $p style]
+    set channel [dict get $heights($style) channel]
+    set count [dict get $heights($style) tracks]
     set width [on_grid [dict get $p width]]
     dict set plan($cell) width $width
-    set top $height(cell)
+    set top [dict get $heights($style) cell]
     set tracks [dict get $p tracks]
+    set routed [dict get $p routed]
+    set placed [dict get $p placed]
     load $cell
     set half [expr {$grid(column) / 2}]
 
     # devices, body ties and terminals
-    foreach item [dict get $p placed] {
+    set index 0
+    set metals {}
+    set pads [dict create]
+    foreach item $placed {
         lassign $item dev geo x columns
         set type [dict get $dev type]
         lassign [dict get $geo ring] rx1 ry1 rx2 ry2
         # devices hang from the channel to keep the terminal columns short, and a strap
         # takes each guard ring to its rail
         if {$type eq "n"} {
-            set y [expr {$height(channel) - $grid(margin) - 0.085 - $ry2}]
+            set y [expr {$channel - $grid(margin) - 0.085 - $ry2}]
             set rail_y [expr {$y + $ry1}]
             set edge [expr {$y + $ry2}]
             rect metal1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$rail_y + 0.15}]
         } else {
-            set y [expr {$height(channel) + $height(tracks) * $grid(pitch) + $grid(margin) + 0.085 - $ry1}]
+            set y [expr {$channel + $count * $grid(pitch) + $grid(margin) + 0.085 - $ry1}]
             set rail_y [expr {$y + $ry2}]
             set edge [expr {$y + $ry1}]
             rect metal1 [expr {$x - 0.15}] [expr {$rail_y - 0.15}] [expr {$x + 0.15}] $top
@@ -397,6 +450,7 @@ proc draw_row {cell} {
             lassign $metal mx1 my1 mx2 my2
             set mx1 [expr {$x + $mx1}]; set mx2 [expr {$x + $mx2}]
             set my1 [expr {$y + $my1}]; set my2 [expr {$y + $my2}]
+            dict set metals $index,$side [list $mx1 $my1 $mx2 $my2]
             if {$net eq [rail_of $type]} {
                 # tie to the guard ring in li
                 if {$side eq "g"} {
@@ -419,9 +473,18 @@ proc draw_row {cell} {
                 }
                 continue
             }
+            if {![dict exists $routed $index,$side]} continue
             set cx [dict get $columns $side]
-            lassign [dict get $tracks $net $type] index
-            set ty [track_y $type $index]
+            lassign [dict get $tracks $net $type] track
+            set ty [track_y $style $type $track]
+            # a source or drain leaves its metal at the channel end only
+            if {$side ne "g"} {
+                if {$type eq "n"} {
+                    set my1 [expr {$my2 - 0.3}]
+                } else {
+                    set my2 [expr {$my1 + 0.3}]
+                }
+            }
             if {$side eq "s"} {
                 rect metal1 [expr {$cx - $half}] $my1 $mx2 $my2
             } elseif {$side eq "d"} {
@@ -433,33 +496,77 @@ proc draw_row {cell} {
                 rect metal1 [expr {$cx - $half}] $ty [expr {$cx + $half}] $my2
             }
             via1_at $cx $ty
+            dict lappend pads $net,$type [list [expr {$cx - 0.16}] [expr {$cx + 0.16}] $ty]
         }
+        incr index
+    }
+
+    # jumpers, a short bar at the channel end of both metals
+    foreach jumper [dict get $p jumpers] {
+        lassign $jumper left right
+        lassign [dict get $metals $left,d] ax1 ay1 ax2 ay2
+        lassign [dict get $metals $right,s] bx1 by1 bx2 by2
+        if {[dict get [lindex $placed $left 0] type] eq "n"} {
+            set y2 [expr {min($ay2, $by2)}]
+            set y1 [expr {$y2 - 0.3}]
+        } else {
+            set y1 [expr {max($ay1, $by1)}]
+            set y2 [expr {$y1 + 0.3}]
+        }
+        rect metal1 $ax1 $y1 $bx2 $y2
     }
 
     # channel
+    set pins {}
     dict for {net halves} $tracks {
         set ys {}
         dict for {type track} $halves {
             lassign $track index x1 x2
-            set ty [track_y $type $index]
-            rect metal2 $x1 [expr {$ty - $grid(track) / 2}] $x2 [expr {$ty + $grid(track) / 2}]
+            set ty [track_y $style $type $index]
+            rect metal2 $x1 [expr {$ty - $grid(wire) / 2}] $x2 [expr {$ty + $grid(wire) / 2}]
             lappend ys $ty
+            if {[dict exists $p verticals $net]} {
+                set vx [dict get $p verticals $net]
+                dict lappend pads $net,$type [list [expr {$vx - 0.19}] [expr {$vx + 0.19}] $ty]
+            }
         }
         if {[dict exists $p verticals $net]} {
             set vx [dict get $p verticals $net]
             foreach ty $ys { via2_at $vx $ty }
+            set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.19}]
             set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
-            set y1 [expr {$net in [dict get $p ports] ? 0.0 : [tcl::mathfunc::min {*}$ys] - 0.19}]
+            # a port on one track is lengthened to the met3 minimum area
+            if {$y2 - $y1 < 0.7} { set y1 [expr {$y2 - 0.7}] }
             rect metal3 [expr {$vx - 0.19}] $y1 [expr {$vx + 0.19}] $y2
+            if {$net in [dict get $p ports]} {
+                dict set pins $net [list $vx $y1 $y2 [tcl::mathfunc::min {*}$ys]]
+            }
+        }
+    }
+
+    # via pads on the narrow tracks, merged where they would leave a notch
+    dict for {key list} $pads {
+        set merged {}
+        foreach pad [lsort -real -index 0 $list] {
+            lassign $pad x1 x2 ty
+            if {[llength $merged] && $x1 - [lindex $merged end 1] < 0.3} {
+                lset merged end 1 [expr {max([lindex $merged end 1], $x2)}]
+            } else {
+                lappend merged [list $x1 $x2 $ty]
+            }
+        }
+        foreach pad $merged {
+            lassign $pad x1 x2 ty
+            rect metal2 $x1 [expr {$ty - 0.16}] $x2 [expr {$ty + 0.16}]
         }
     }
 
     # rails and well
     rect metal1 0 0 $width $grid(rail)
     rect metal1 0 [expr {$top - $grid(rail)}] $width $top
-    rect nwell 0 $height(well) $width [expr {$top + 0.1}]
+    rect nwell 0 [dict get $heights($style) well] $width [expr {$top + 0.1}]
 
-    # ports
+    # ports, labelled on the lowest via of each vertical
     set index 0
     set stubs {}
     foreach port [dict get $p ports] {
@@ -469,271 +576,480 @@ proc draw_row {cell} {
         } elseif {$port eq "VDD"} {
             pin VDD $index metal1 0 [expr {$top - $grid(rail)}] $width $top
         } else {
-            set vx [dict get $p verticals $port]
-            lassign [dict get $tracks $port n] track
-            set ty [track_y n $track]
-            # labels sit on the vertical, clear of the via
-            set ly [expr {$ty - 0.45}]
+            lassign [dict get $pins $port] vx y1 y2 ly
             pin $port $index metal3 [expr {$vx - 0.1}] [expr {$ly - 0.1}] [expr {$vx + 0.1}] [expr {$ly + 0.1}]
-            lappend stubs $port $vx
+            lappend stubs [list $port $vx $y1 $y2]
         }
     }
     dict set plan($cell) stubs $stubs
 }
 
-# assemblies: member cells side by side on shared rails, wired in a channel below them
-# on met2 tracks, reached by the members' met3 verticals
+# blocks: rows of leaf cells stacked from the top, upright or flipped, joined on met2 bands
+# that lie over the device rows between two channels. a met3 vertical drops from a band
+# track to each pin, the met3 vertical of a leaf port. straps in the end columns join the
+# rails, and feeds carry nets across a middle row.
 
-proc plan_assembly {cell members ports matched {exported 1}} {
-    global plan grid
-    set x 0.0
-    set extents {}
-    set placed {}
-    set pins [dict create]
-    set taken {}
-    foreach member $members {
-        lassign $member name child map flip
-        if {$child eq "tie"} {
-            lappend placed [list $name tie $x]
-            set tie_x $x
-            set x [expr {$x + $grid(tie)}]
-            continue
-        }
-        set p $plan($child)
-        lappend placed [list $name $child $x $flip]
-        lappend extents [list $x [expr {$x + [dict get $p width]}] [dict get $p bottom]]
-        foreach {port sx} [dict get $p stubs] {
-            set net [dict get $map $port]
-            set ax [expr {$flip eq "h" ? $x + [dict get $p width] - $sx : $x + $sx}]
-            dict lappend pins $net [list $ax [dict get $p bottom]]
-            lappend taken $ax
-        }
-        set x [expr {$x + [dict get $p width]}]
+proc build_block {cell rows ports {options {}}} {
+    global plan grid heights
+    set below [expr {[dict exists $options below] ? [dict get $options below] : 0}]
+    set priority [expr {[dict exists $options first] ? [dict get $options first] : {}}]
+
+    # end columns: straps at both ends, feeds at the left
+    set feeds {}
+    foreach row $rows {
+        if {[dict exists $row feeds]} { lappend feeds {*}[dict get $row feeds] }
     }
-    set width $x
-    set top [expr {-$grid(margin)}]
+    set left [expr {(2 + [llength $feeds]) * $grid(slot)}]
+    set right [expr {2 * $grid(slot)}]
 
-    # matched nets sit nearest the row, each between two vss shields and lengthened to the
-    # longest of them
-    set tracks [dict create]
-    set depth 0.0
-    set floor 0.0
-    if {[llength $matched]} {
-        set low 1e9
-        set high -1e9
-        set longest 0.0
-        foreach net $matched {
-            set xs {}
-            foreach pin [dict get $pins $net] { lappend xs [lindex $pin 0] }
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-            set run($net) [list $x1 $x2]
-            set low [expr {min($low, $x1)}]
-            set high [expr {max($high, $x2)}]
-            set longest [expr {max($longest, $x2 - $x1)}]
-        }
-        puts [format "%s: matched runs %.1f um" $cell $longest]
-        set shield_x1 [expr {$tie_x + 1.55}]
-        set depth [expr {[clearance $extents $shield_x1 $high] - $grid(pitch) / 2}]
-        foreach net $matched {
-            lassign $run($net) x1 x2
-            if {$x1 + $longest <= $high} {
-                set x2 [expr {$x1 + $longest}]
+    # a middle row may move by up to 0.7 um to break a cycle of vertical constraints
+    set nudge [expr {[dict exists $options nudge] ? [dict get $options nudge] : -1}]
+    for {set attempt 0} {$attempt < 15} {incr attempt} {
+        set shift [expr {($attempt + 1) / 2 * 0.1 * ($attempt % 2 ? 1 : -1)}]
+        set routed 1
+
+        # members and their pins, with y taken from the bottom of the row as drawn
+        set pins [dict create]
+        set inner 0.0
+        set count [llength $rows]
+        for {set k 0} {$k < $count} {incr k} {
+            set row [lindex $rows $k]
+            set style [dict get $row style]
+            set h($k) [dict get $heights($style) cell]
+            set orient($k) [dict get $row orient]
+            set channel [dict get $heights($style) channel]
+            set span [expr {[dict get $heights($style) tracks] * $grid(pitch)}]
+            if {$orient($k) eq "up"} {
+                set low($k) $channel
+                set high($k) [expr {$channel + $span}]
             } else {
-                set x1 [expr {$x2 - $longest}]
+                set low($k) [expr {$h($k) - $channel - $span}]
+                set high($k) [expr {$h($k) - $channel}]
             }
-            set depth [expr {$depth + $grid(matched)}]
-            dict lappend tracks VSS [list $depth $shield_x1 $high $grid(narrow)]
-            set depth [expr {$depth + $grid(matched)}]
-            dict set tracks $net [list [list $depth $x1 $x2 $grid(narrow)]]
-        }
-        set depth [expr {$depth + $grid(matched)}]
-        dict lappend tracks VSS [list $depth $shield_x1 $high $grid(narrow)]
-        set floor $depth
-    }
-
-    # own port verticals, clear of the members' ones
-    set verticals [dict create]
-    if {$exported} {
-        foreach port $ports {
-            if {$port in {VDD VSS}} continue
-            set xs {}
-            foreach pin [dict get $pins $port] { lappend xs [lindex $pin 0] }
-            set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
-            set best ""
-            for {set sx 0.35} {$sx < $width - 0.35} {set sx [expr {$sx + 0.05}]} {
-                set free 1
-                foreach other $taken {
-                    if {abs($other - $sx) < $grid(slot)} { set free 0; break }
+            set x [expr {$left + [dict get $row start] + ($k == $nudge ? $shift : 0.0)}]
+            set placed($k) {}
+            foreach member [dict get $row members] {
+                lassign $member name child map flip
+                set w [dict get $plan($child) width]
+                lappend placed($k) [list $child $x $flip]
+                foreach stub [dict get $plan($child) stubs] {
+                    lassign $stub port vx y1 y2
+                    set net [dict get $map $port]
+                    set ax [expr {$flip eq "h" ? $x + $w - $vx : $x + $vx}]
+                    if {$orient($k) eq "down"} {
+                        lassign [list [expr {$h($k) - $y2}] [expr {$h($k) - $y1}]] y1 y2
+                    }
+                    dict lappend pins $net [list $k $ax $y1 $y2]
                 }
-                if {$free && ($best eq "" || abs($sx - $want) < abs($best - $want))} { set best $sx }
+                set x [expr {$x + $w}]
             }
-            if {$best eq ""} { error "$cell: no room for the vertical of $port" }
-            lappend taken $best
-            dict set verticals $port [on_grid $best]
+            set inner [expr {max($inner, $x)}]
+            set feed_x [expr {2 * $grid(slot)}]
+            if {[dict exists $row feeds]} {
+                foreach net [dict get $row feeds] {
+                    set fx [expr {$feed_x + $grid(slot) / 2}]
+                    dict lappend pins $net [list $k $fx 0.0 $h($k) feed]
+                    set feed_x [expr {$feed_x + $grid(slot)}]
+                }
+            }
+        }
+        set width [on_grid [expr {$inner + $right}]]
+        # each end has the strap of one net inside the other, and every tie of that net
+        # runs to it, so that no tie track crosses a via stack of the other net
+        set strap_x(VSS) [list [expr {1.5 * $grid(slot)}] [expr {$width - $grid(slot) / 2}]]
+        set strap_x(VDD) [list [expr {$grid(slot) / 2}] [expr {$width - 1.5 * $grid(slot)}]]
+
+        # bands: band k lies below row k. a net is wired in every band between its rows, and a
+        # net of one row in the band below it, or above it in the last row.
+        set last_band [expr {$below ? $count - 1 : $count - 2}]
+        set points [dict create]
+        dict for {net list} $pins {
+            set members {}
+            foreach pin $list { lappend members [lindex $pin 0] }
+            set members [lsort -integer -unique $members]
+            if {$net in {VDD VSS}} {
+                foreach k $members {
+                    set band [expr {$k <= $last_band ? $k : $k - 1}]
+                    set sx [lindex $strap_x($net) [expr {$net eq "VDD"}]]
+                    dict lappend points $band [list $net $sx strap 0 0]
+                    foreach pin $list {
+                        if {[lindex $pin 0] == $k} {
+                            dict lappend points $band [list $net [lindex $pin 1] \
+                                [expr {$band == $k ? "above" : "below"}] {*}[lrange $pin 2 3]]
+                        }
+                    }
+                }
+                continue
+            }
+            set first [lindex $members 0]
+            set final [lindex $members end]
+            if {$final - $first + 1 != [llength $members]} {
+                error "$cell: $net skips a row"
+            }
+            if {$first == $final} {
+                set bands [list [expr {$first <= $last_band ? $first : $first - 1}]]
+            } else {
+                set bands {}
+                for {set b $first} {$b < $final} {incr b} { lappend bands $b }
+            }
+            foreach band $bands {
+                set found 0
+                foreach pin $list {
+                    set k [lindex $pin 0]
+                    if {$k == $band} {
+                        dict lappend points $band [list $net [lindex $pin 1] above {*}[lrange $pin 2 3]]
+                        incr found
+                    } elseif {$k == $band + 1} {
+                        dict lappend points $band [list $net [lindex $pin 1] below {*}[lrange $pin 2 3]]
+                        incr found
+                    }
+                }
+                if {$found < 2 && $net ni $ports} {
+                    dict set points $band [lrange [dict get $points $band] 0 end-$found]
+                }
+            }
+        }
+
+        # tracks of each band
+        for {set band 0} {$band <= $last_band} {incr band} {
+            set tracks($band) [dict create]
+            set depth($band) 0
+            if {![dict exists $points $band]} continue
+            set spans [dict create]
+            foreach point [dict get $points $band] {
+                lassign $point net px
+                if {[dict exists $spans $net]} {
+                    lassign [dict get $spans $net] x1 x2
+                    dict set spans $net [list [expr {min($x1, $px - 0.25)}] [expr {max($x2, $px + 0.25)}]]
+                } else {
+                    dict set spans $net [list [expr {$px - 0.25}] [expr {$px + 0.25}]]
+                }
+            }
+            # a port's track runs on past its last via, for the label
+            dict for {net span} $spans {
+                if {$net in $ports && $net ni {VDD VSS}} {
+                    dict set spans $net [list [lindex $span 0] [expr {[lindex $span 1] + 0.5}]]
+                }
+            }
+            set packed [pack_band [dict get $points $band] $spans $priority]
+            if {$packed eq ""} {
+                set routed 0
+                set left_over [dict keys $spans]
+                break
+            }
+            lassign $packed order depth($band)
+            set tracks($band) $order
+            set span_of($band) $spans
+        }
+        if {$routed} break
+    }
+    if {!$routed} {
+        error "$cell: a band has a cycle among $left_over"
+    }
+
+    # rows from the top down: a row sits under the band above it, and under the row above
+    # it on a shared rail or apart from it where the rails differ
+    set bottom(0) 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        if {$k > 0} {
+            set band [expr {$k - 1}]
+            set floor [expr {$bottom($band) + $low($band) - $grid(band) - \
+                ($depth($band) - 1) * $grid(pitch) - $grid(band)}]
+            if {!$depth($band)} { set floor [expr {$bottom($band) + $low($band)}] }
+            set upper_rail [expr {$orient($band) eq "up" ? "VSS" : "VDD"}]
+            set lower_rail [expr {$orient($k) eq "up" ? "VDD" : "VSS"}]
+            set shared($k) [expr {$upper_rail eq $lower_rail}]
+            set apart [expr {$shared($k) ? $grid(abut) : $grid(split)}]
+            set bottom($k) [on_grid [expr {min($bottom($band) - $apart - $h($k), $floor - $high($k))}]]
+        }
+        if {$k <= $last_band} {
+            set band_top($k) [expr {$bottom($k) + $low($k) - $grid(band)}]
         }
     }
 
-    # the rest by left edge; rail nets reach the straps in the tie column
-    set spans {}
-    dict for {net list} $pins {
-        if {$net in $matched} continue
-        if {[llength $list] < 2 && $net ni $ports && $net ni {VDD VSS}} continue
-        set xs {}
-        foreach pin $list { lappend xs [lindex $pin 0] }
-        if {[dict exists $verticals $net]} { lappend xs [dict get $verticals $net] }
-        if {$net eq "VDD"} { lappend xs [expr {$tie_x + 1.1}] }
-        if {$net eq "VSS"} { lappend xs [expr {$tie_x + 1.8}] }
-        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]]
-    }
-    # a track passes under a deeper member only below that member's own channel
-    set ends {}
-    set depths {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net x1 x2
-        set need [clearance $extents $x1 $x2]
-        set chosen -1
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 0.2 < $x1 && [lindex $depths $i] >= $need} { set chosen $i; break }
-        }
-        if {$chosen < 0} {
-            set below [expr {[llength $depths] ? [lindex $depths end] : $depth}]
-            lappend depths [expr {max($below + $grid(pitch), $need)}]
-            lappend ends $x2
-            set chosen [expr {[llength $ends] - 1}]
-        } else {
-            lset ends $chosen $x2
-        }
-        dict lappend tracks $net [list [lindex $depths $chosen] $x1 $x2]
-    }
-    if {[llength $depths]} { set depth [lindex $depths end] }
-    # room below the last track for a met3 stub of minimum area
-    set bottom [expr {$top - $depth - $grid(pitch) / 2 - 0.5}]
-
-    set plan($cell) [dict create kind assembly width $width placed $placed pins $pins \
-        tracks $tracks verticals $verticals ports $ports top $top bottom $bottom floor $floor \
-        matched $matched]
-    return $plan($cell)
-}
-
-proc draw_assembly {cell} {
-    global plan grid height
-    set p $plan($cell)
-    set width [on_grid [dict get $p width]]
-    dict set plan($cell) width $width
-    set top [dict get $p top]
-    set bottom [on_grid [dict get $p bottom]]
-    set cell_top $height(cell)
     load $cell
-
-    foreach item [dict get $p placed] {
-        lassign $item name child x flip
-        if {$child eq "tie"} {
-            set tie_x $x
-            continue
-        }
-        if {$flip eq "h"} {
-            set x [expr {$x + [dict get $plan($child) width]}]
-            box values [on_grid $x]um 0um [on_grid $x]um 0um
-            getcell $child h child 0 0
-        } else {
-            box values [on_grid $x]um 0um [on_grid $x]um 0um
-            getcell $child child 0 0
-        }
-    }
-
-    # tracks, and the members' verticals carried down to them
-    set y_of [dict create]
-    dict for {net list} [dict get $p tracks] {
-        foreach track $list {
-            lassign $track depth x1 x2 wide
-            if {$wide eq ""} { set wide $grid(track) }
-            set ty [expr {$top - $depth}]
-            rect metal2 $x1 [expr {$ty - $wide / 2}] $x2 [expr {$ty + $wide / 2}]
-            dict lappend y_of $net $ty
-        }
-    }
-    dict for {net list} [dict get $p pins] {
-        if {![dict exists $y_of $net]} continue
-        set ty [lindex [dict get $y_of $net] 0]
-        # matched nets all run their verticals to the last shield, for equal crossings
-        set end [expr {$net in [dict get $p matched] ? $top - [dict get $p floor] : $ty}]
-        foreach pin $list {
-            lassign $pin px py
-            rect metal3 [expr {$px - 0.19}] [expr {$end - 0.19}] [expr {$px + 0.19}] $py
-            via2_at $px $ty
-            rect metal2 [expr {$px - 0.19}] [expr {$ty - 0.16}] [expr {$px + 0.19}] [expr {$ty + 0.16}]
-        }
-    }
-
-    # rail straps in the tie column
-    if {[info exists tie_x]} {
-        if {[dict exists $y_of VSS]} {
-            set sx [expr {$tie_x + 1.8}]
-            set ys [dict get $y_of VSS]
-            rect metal1 [expr {$sx - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$sx + 0.15}] $grid(rail)
-            foreach ty $ys {
-                via1_at $sx $ty
-                rect metal2 [expr {$sx - 0.16}] [expr {$ty - 0.16}] [expr {$sx + 0.16}] [expr {$ty + 0.16}]
+    for {set k 0} {$k < $count} {incr k} {
+        foreach item $placed($k) {
+            lassign $item child x flip
+            set w [dict get $plan($child) width]
+            if {$orient($k) eq "up"} {
+                set at [list $x $bottom($k)]
+                set turn [expr {$flip eq "h" ? "h" : "0"}]
+            } else {
+                set at [list $x [expr {$bottom($k) + $h($k)}]]
+                set turn [expr {$flip eq "h" ? "180" : "v"}]
+            }
+            if {$flip eq "h"} { lset at 0 [expr {$x + $w}] }
+            box values [on_grid [lindex $at 0]]um [on_grid [lindex $at 1]]um \
+                [on_grid [lindex $at 0]]um [on_grid [lindex $at 1]]um
+            if {$turn eq "0"} {
+                getcell $child child 0 0
+            } else {
+                getcell $child $turn child 0 0
             }
         }
-        if {[dict exists $y_of VDD]} {
-            # vdd comes down on met3 from the top rail, past the row
-            set sx [expr {$tie_x + 1.1}]
-            set ry [expr {$cell_top - $grid(rail) / 2}]
-            via1_at [expr {$tie_x + 0.4}] $ry
-            rect metal2 [expr {$tie_x + 0.24}] [expr {$ry - 0.16}] [expr {$sx + 0.2}] [expr {$ry + 0.16}]
-            via2_at $sx $ry
-            set ty [lindex [dict get $y_of VDD] 0]
-            rect metal3 [expr {$sx - 0.19}] [expr {$ty - 0.19}] [expr {$sx + 0.19}] [expr {$ry + 0.19}]
-            via2_at $sx $ty
-        }
-    }
 
-    # rails and well across the whole row, ties included
-    rect metal1 0 0 $width $grid(rail)
-    rect metal1 0 [expr {$cell_top - $grid(rail)}] $width $cell_top
-    rect nwell 0 $height(well) $width [expr {$cell_top + 0.1}]
-
-    # ports
-    set index 0
-    set stubs {}
-    foreach port [dict get $p ports] {
-        incr index
-        if {$port eq "VSS"} {
-            pin VSS $index metal1 0 0 $width $grid(rail)
-            continue
-        } elseif {$port eq "VDD"} {
-            pin VDD $index metal1 0 [expr {$cell_top - $grid(rail)}] $width $cell_top
-            continue
-        }
-        set ty [lindex [dict get $y_of $port] 0]
-        if {[dict exists $p verticals $port]} {
-            set vx [dict get $p verticals $port]
-            rect metal3 [expr {$vx - 0.19}] $bottom [expr {$vx + 0.19}] [expr {$ty + 0.19}]
-            via2_at $vx $ty
-            lappend stubs $port $vx
-            set ly [expr {$ty - 0.45}]
+        # rails and well across the whole row, end columns included
+        set y0 $bottom($k)
+        set y1 [expr {$y0 + $h($k)}]
+        set style [dict get [lindex $rows $k] style]
+        set well [dict get $heights($style) well]
+        if {$orient($k) eq "up"} {
+            set rail_y(VSS,$k) [expr {$y0 + $grid(rail) / 2}]
+            set rail_y(VDD,$k) [expr {$y1 - $grid(rail) / 2}]
+            rect nwell 0 [expr {$y0 + $well}] $width [expr {$y1 + 0.1}]
         } else {
-            set vx [lindex [dict get $p pins $port] 0 0]
-            set ly [expr {$ty + 0.45}]
+            set rail_y(VDD,$k) [expr {$y0 + $grid(rail) / 2}]
+            set rail_y(VSS,$k) [expr {$y1 - $grid(rail) / 2}]
+            rect nwell 0 [expr {$y0 - 0.1}] $width [expr {$y1 - $well}]
         }
-        pin $port $index metal3 [expr {$vx - 0.1}] [expr {$ly - 0.1}] [expr {$vx + 0.1}] [expr {$ly + 0.1}]
+        foreach net {VDD VSS} {
+            set ry $rail_y($net,$k)
+            rect metal1 0 [expr {$ry - $grid(rail) / 2}] $width [expr {$ry + $grid(rail) / 2}]
+        }
+        # a shared rail is filled across the gap
+        if {$k > 0 && $shared($k) && $bottom([expr {$k - 1}]) - $y1 < $grid(split)} {
+            rect metal1 0 $y1 $width $bottom([expr {$k - 1}])
+        }
     }
-    dict set plan($cell) stubs $stubs
+
+    # via stacks of the straps, one where two rails of a net meet
+    foreach net {VSS VDD} {
+        set stacks($net) {}
+        for {set k 0} {$k < $count} {incr k} {
+            set ry $rail_y($net,$k)
+            if {[llength $stacks($net)] && abs([lindex $stacks($net) end] - $ry) < 1.0} continue
+            lappend stacks($net) $ry
+        }
+    }
+
+    # feeds across their row
+    dict for {net list} $pins {
+        foreach pin $list {
+            lassign $pin k px y1 y2 kind
+            if {$kind eq "feed"} {
+                rect metal3 [expr {$px - 0.19}] $bottom($k) [expr {$px + 0.19}] [expr {$bottom($k) + $h($k)}]
+            }
+        }
+    }
+
+    # band tracks and their verticals
+    set labels [dict create]
+    set wire [dict create]
+    for {set band 0} {$band <= $last_band} {incr band} {
+        if {!$depth($band)} continue
+        dict for {net index} $tracks($band) {
+            set ty [expr {$band_top($band) - $index * $grid(pitch)}]
+            lassign [dict get $span_of($band) $net] x1 x2
+            rect metal2 $x1 [expr {$ty - $grid(wire) / 2}] $x2 [expr {$ty + $grid(wire) / 2}]
+            if {![dict exists $wire $net]} { dict set wire $net 0.0 }
+            dict set wire $net [expr {[dict get $wire $net] + $x2 - $x1}]
+            if {![dict exists $labels $net]} {
+                dict set labels $net [list [expr {$x2 - 0.2}] $ty]
+            }
+        }
+        set vias [dict create]
+        foreach point [lsort -real -index 1 [dict get $points $band]] {
+            lassign $point net px side y1 y2
+            set ty [expr {$band_top($band) - [dict get $tracks($band) $net] * $grid(pitch)}]
+            # a tie track that meets its strap next to a via stack on a rail joins that stack
+            # on met2, because a second via there would be too close
+            if {$side eq "strap"} {
+                set stack ""
+                foreach ry $stacks($net) {
+                    if {abs($ry - $ty) < 0.8} { set stack $ry }
+                }
+                if {$stack ne ""} {
+                    rect metal2 [expr {$px - 0.19}] [expr {min($ty, $stack) - 0.16}] \
+                        [expr {$px + 0.19}] [expr {max($ty, $stack) + 0.16}]
+                    continue
+                }
+            }
+            # points of one net closer than a slot share a via and a bridge
+            set near ""
+            if {[dict exists $vias $net]} {
+                set near [lindex [dict get $vias $net] end]
+                if {$px - $near >= $grid(slot) - 0.01} { set near "" }
+            }
+            if {$near eq ""} {
+                via2_at $px $ty
+                rect metal2 [expr {$px - 0.19}] [expr {$ty - 0.16}] [expr {$px + 0.19}] [expr {$ty + 0.16}]
+                dict lappend vias $net $px
+            } else {
+                rect metal3 [expr {$near - 0.19}] [expr {$ty - 0.19}] [expr {$px + 0.19}] [expr {$ty + 0.19}]
+            }
+            if {$side eq "above"} {
+                set end [expr {$bottom($band) + $y1 + 0.19}]
+                rect metal3 [expr {$px - 0.19}] [expr {$ty - 0.19}] [expr {$px + 0.19}] $end
+            } elseif {$side eq "below"} {
+                set end [expr {$bottom([expr {$band + 1}]) + $y2 - 0.19}]
+                rect metal3 [expr {$px - 0.19}] $end [expr {$px + 0.19}] [expr {$ty + 0.19}]
+            } else {
+                continue
+            }
+            dict set wire $net [expr {[dict get $wire $net] + abs($end - $ty)}]
+        }
+    }
+
+    # straps from the lowest rail to the highest
+    set low_y [expr {$bottom([expr {$count - 1}]) + $grid(rail) / 2}]
+    set high_y [expr {$bottom(0) + $h(0) - $grid(rail) / 2}]
+    if {$below} {
+        set low_y [expr {min($low_y, $band_top($last_band) - $depth($last_band) * $grid(pitch))}]
+    }
+    foreach net {VSS VDD} {
+        foreach sx $strap_x($net) {
+            rect metal3 [expr {$sx - 0.19}] [expr {$low_y - 0.19}] [expr {$sx + 0.19}] [expr {$high_y + 0.19}]
+            foreach ry $stacks($net) {
+                via1_at $sx $ry
+                rect metal2 [expr {$sx - 0.19}] [expr {$ry - 0.16}] [expr {$sx + 0.19}] [expr {$ry + 0.16}]
+                via2_at $sx $ry
+            }
+        }
+    }
+
+    # ports, on a rail or on a band track of the block's own
+    set index 0
+    foreach port $ports {
+        incr index
+        if {$port in {VDD VSS}} {
+            set ry $rail_y($port,0)
+            pin $port $index metal1 0 [expr {$ry - $grid(rail) / 2}] $width [expr {$ry + $grid(rail) / 2}]
+            continue
+        }
+        if {![dict exists $labels $port]} {
+            error "$cell: port $port has no track"
+        }
+        lassign [dict get $labels $port] lx ly
+        pin $port $index metal2 [expr {$lx - 0.1}] [expr {$ly - 0.1}] [expr {$lx + 0.1}] [expr {$ly + 0.1}]
+    }
+
+    set plan($cell) [dict create kind block width $width]
+    set summary {}
+    for {set band 0} {$band <= $last_band} {incr band} { lappend summary $depth($band) }
+    puts "$cell: band tracks $summary"
+    if {[llength $priority]} {
+        set lengths {}
+        foreach net $priority { lappend lengths [format %.1f [dict get $wire $net]] }
+        puts "$cell: band wire of $priority: $lengths um"
+    }
 }
 
-proc clearance {extents x1 x2} {
+# tracks of a band by left edge under vertical constraints: a net that drops from above
+# near a net that rises from below takes a track at least two above it, which keeps the
+# met3 ends apart. nets with more pins below are packed upward from the bottom, the rest
+# downward from the top, to keep their verticals short. nets named first take the tracks
+# nearest their side. returns {net index ...} and the track count, or nothing for a cycle.
+
+proc pack_band {points spans first} {
     global grid
-    set need [expr {$grid(pitch) / 2}]
-    foreach extent $extents {
-        lassign $extent left right bottom
-        if {$right > $x1 && $left < $x2} {
-            set need [expr {max($need, $grid(pitch) / 2 - $bottom)}]
+    set over [dict create]
+    set under [dict create]
+    set lean [dict create]
+    foreach net [dict keys $spans] {
+        dict set over $net {}
+        dict set under $net {}
+        dict set lean $net 0
+    }
+    foreach a $points {
+        lassign $a net_a xa side_a
+        if {$side_a eq "above"} { dict incr lean $net_a 1 }
+        if {$side_a eq "below"} { dict incr lean $net_a -1 }
+        if {$side_a ne "above"} continue
+        foreach b $points {
+            lassign $b net_b xb side_b
+            if {$side_b ne "below" || $net_a eq $net_b} continue
+            if {abs($xa - $xb) < $grid(slot) - 0.01} {
+                dict lappend over $net_b $net_a
+                dict lappend under $net_a $net_b
+            }
         }
     }
-    return $need
+
+    # the lower group takes every net that must lie under one of its own
+    set lower {}
+    dict for {net value} $lean {
+        if {$value < 0} { lappend lower $net }
+    }
+    set queue $lower
+    while {[llength $queue]} {
+        set net [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        foreach other [dict get $under $net] {
+            if {$other ni $lower} {
+                lappend lower $other
+                lappend queue $other
+            }
+        }
+    }
+
+    # each group by left edge, the upper from the top and the lower from the bottom
+    set index [dict create]
+    foreach group {upper lower} {
+        set left_over {}
+        foreach net [dict keys $spans] {
+            if {($net in $lower) == ($group eq "lower")} { lappend left_over $net }
+        }
+        set constraints [expr {$group eq "upper" ? $over : $under}]
+        set count 0
+        while {[llength $left_over]} {
+            set ready {}
+            foreach net $left_over {
+                set free 1
+                foreach other [dict get $constraints $net] {
+                    if {$other in $left_over || ([dict exists $index $other] && \
+                            [lindex [dict get $index $other] 0] eq $group && \
+                            [lindex [dict get $index $other] 1] > $count - 2)} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} { lappend ready [list $net {*}[dict get $spans $net]] }
+            }
+            if {![llength $ready]} { return "" }
+            set preferred {}
+            foreach span $ready {
+                if {[lindex $span 0] in $first} { lappend preferred $span }
+            }
+            if {[llength $preferred]} { set ready $preferred }
+            set end -1e9
+            foreach span [lsort -real -index 1 $ready] {
+                lassign $span net x1 x2
+                if {$x1 > $end + 0.2} {
+                    dict set index $net [list $group $count]
+                    set end $x2
+                    set left_over [lsearch -all -inline -not -exact $left_over $net]
+                }
+            }
+            incr count
+        }
+        set depth($group) $count
+    }
+
+    # the lower group goes under the upper one, one track further where a constraint
+    # across them would be too tight
+    set gap 0
+    dict for {net item} $index {
+        lassign $item group k
+        if {$group ne "upper"} continue
+        foreach other [dict get $under $net] {
+            lassign [dict get $index $other] other_group other_k
+            if {$other_group eq "lower"} {
+                set distance [expr {$depth(upper) + $depth(lower) - 1 - $other_k - $k}]
+                set gap [expr {max($gap, 2 - $distance)}]
+            }
+        }
+    }
+    set order [dict create]
+    dict for {net item} $index {
+        lassign $item group k
+        if {$group eq "upper"} {
+            dict set order $net $k
+        } else {
+            dict set order $net [expr {$depth(upper) + $gap + $depth(lower) - 1 - $k}]
+        }
+    }
+    return [list $order [expr {$depth(upper) + $gap + $depth(lower)}]]
 }
 
 proc identity {ports} {
@@ -760,8 +1076,22 @@ proc find_instance {subckt name} {
     error "$subckt has no $name"
 }
 
+# a member's member, mapped to the block's nets, with its own inner nets prefixed
+
+proc nested {outer inner prefix} {
+    set map [dict create]
+    dict for {port net} $inner {
+        if {[dict exists $outer $net]} {
+            dict set map $port [dict get $outer $net]
+        } else {
+            dict set map $port $prefix[string tolower $net]
+        }
+    }
+    return $map
+}
+
 proc main {} {
-    global spice_dir gds_dir cells schematic plan height
+    global spice_dir gds_dir cells schematic plan heights
 
     # schematics
 
@@ -787,15 +1117,19 @@ proc main {} {
     }
     set gate_ports [concat {VDD VSS} [lsearch -all -inline -not -regexp $gate_ports {^(VDD|VSS)$}]]
 
-    # the outp half has more nfets and the outn half more pfets, so each row runs from
-    # its fuller half to the other through the keepers, clamps and enable inverter
+    # delay cell: order and source-drain flips from an annealing search over the track
+    # wire of the phase nets, their pins' distance from the right edge, where the cells
+    # meet, and the channel height. OUTP and OUTN, and AP and AN, were held to equal
+    # wire so that the eight phase nodes carry equal loads. the phase nets take the tracks
+    # next to the devices, with an input between OUTP and OUTN to cut their coupling.
     set delay_order {
-        XSP1 XPA1 XPB1 XPD1 XPE1 XKP2 XCL2 XENP XCL1 XKP1 XQA2 XTB2 XTC2 XPE2 XPD2 XPB2 XPA2 XSP2
-        XSN1 XNA1 XNB1 XND1 XNE1 XQA1 XTB1 XTC1 XKN2 XCL3 XENN XCL4 XKN1 XNE2 XND2 XNB2 XNA2 XSN2
+        XPB1 XSP2 XPB2 XSP1 XPA1 XCL2 XPE1 XPA2 XKP1 XKP2 XPD1 XPD2 XENP XPE2 XQA2 XCL1 XTB2 XTC2
+        XTB1 XSN2 XTC1 XNA2 XSN1 XNE1 XNB1 XQA1 XCL3 XKN1 XKN2 XND1 XENN XND2 XCL4 XNE2 XNA1 XNB2
     }
-
-    # the outputs and inputs alternate in nearness between the halves, for equal loads
-    set delay_near {p {OUTP OUTN AN AP} n {OUTN OUTP AP AN}}
+    set delay_flipped {
+        XCL3 XCL4 XENN XENP XNA1 XNA2 XNB1 XND1 XND2 XNE2 XPA1 XPB1 XPD1 XSN1 XSP2 XTB1 XTB2 XTC1
+    }
+    set delay_near {p {OUTP AN OUTN AP} n {OUTN AP OUTP AN}}
 
     # dummies copy the delay cell's outer devices with every terminal on its rail
     set dummies {}
@@ -805,39 +1139,116 @@ proc main {} {
         lappend dummies [dict replace $dev name [dict get $dev name]_DUMMY d $rail g $rail s $rail]
     }
 
-    set row_cells {tap_gate tap_buffer retime_ff select_gates delay_cell ring_dummy}
-    foreach cell {tap_gate tap_buffer retime_ff delay_cell} {
-        plan_row $cell [dict get $schematic($cell) devices] [dict get $schematic($cell) ports] \
-            [expr {$cell eq "delay_cell" ? $delay_order : {}}] \
-            [expr {$cell eq "delay_cell" ? $delay_near : {}}]
+    # leaf cells, the ring's and the taps' rows each with their own height
+    plan_row delay_cell [dict get $schematic(delay_cell) devices] [dict get $schematic(delay_cell) ports] \
+        ring $delay_order $delay_flipped $delay_near
+    plan_row ring_dummy $dummies {VDD VSS} ring
+    foreach cell {tap_gate tap_buffer} {
+        plan_row $cell [dict get $schematic($cell) devices] [dict get $schematic($cell) ports] tap
     }
-    plan_row select_gates $select_devices $gate_ports {}
-    plan_row ring_dummy $dummies {VDD VSS} {}
-    set_height $row_cells
-    foreach cell $row_cells {
+    # orders from a search for the fewest channel tracks, which sets the tap row's height
+    plan_row retime_ff [dict get $schematic(retime_ff) devices] [dict get $schematic(retime_ff) ports] tap {
+        XC1P XC2P XT1P XM1P XT2P XM2P XT3P XT4P XS2P XS1P
+        XC1N XM1N XT1N XT2N XM2N XC2N XT3N XT4N XS2N XS1N
+    } {XC2P XM2N XM2P XS1N XS1P XS2N XS2P XT1N XT1P XT3N XT3P}
+    plan_row select_gates $select_devices $gate_ports tap {
+        XC2 XA4 XA5 XA6 XW3 XW4 XW6 XC1 XA1 XA2 XA3 XW2 XW1 XW5
+    } {XA1 XA2 XA3 XA5 XA6 XC1 XC2 XW1 XW5 XW6}
+    set_height ring {delay_cell ring_dummy}
+    set_height tap {tap_gate tap_buffer retime_ff select_gates}
+    foreach cell {tap_gate tap_buffer retime_ff select_gates delay_cell ring_dummy} {
         draw_row $cell
     }
 
-    # select: flip-flop and gates
-    plan_assembly select [list \
-        [member [find_instance select XFF] select] \
-        [list XGATES select_gates [identity $gate_ports]]] \
-        [dict get $schematic(select) ports] {}
-    draw_assembly select
+    # select: flip-flop and gates over one band
+    set flop [member [find_instance select XFF] select]
+    build_block select [list [dict create style tap orient up start 0.0 members [list $flop \
+        [list XGATES select_gates [identity $gate_ports] ""]]]] \
+        [dict get $schematic(select) ports] {below 1}
 
-    # core: one row, found by search over orders, mirrors and tap sides. the select sits
-    # next to cell 1, which its sel and selb drive, at the cost of longer wires to tap 5
-    # and tap gate 7, and of about 8 um on the longest phase run. every second-level gate
-    # sits beside its tap buffer.
-    set core_members [list [list TIE tie {}] [list XDL ring_dummy [identity {VDD VSS}]]]
-    foreach {name flip} {XT2 "" XG2 "" XT6 "" XG6 "" X3 h X4 "" XT3 "" XG3 "" XT7 "" XG7 ""
-            X2 "" XT1 "" XG1 "" XT5 "" X1 h XS h XT4 "" XG4 "" XT0 "" XG0 ""} {
-        lappend core_members [member [find_instance mdll_core $name] mdll_core $flip]
+    # core: cells 1 and 2 in the upper ring row and 4 and 3 in the lower one, flipped, with
+    # ring dummies at both ends. cells 2 and 3 are mirrored, so every cell's phase pins meet
+    # in the middle, where 1 feeds 2 and 3 feeds 4 across one band, and 2 feeds 3 and 4
+    # feeds 1 through the inputs of the tap buffers between them. both ring rows face the
+    # tap row with their nfet rows, the shorter ones.
+    set ring_top [list [list XDL ring_dummy [identity {VDD VSS}] ""]]
+    foreach {name flip} {X1 "" X2 h} {
+        lappend ring_top [member [find_instance mdll_core $name] mdll_core $flip]
     }
-    lappend core_members [list XDR ring_dummy [identity {VDD VSS}]]
-    plan_assembly mdll_core $core_members [dict get $schematic(mdll_core) ports] \
-        {P0 P4 P1 P5 P2 P6 P3 P7} 0
-    draw_assembly mdll_core
+    lappend ring_top [list XDR ring_dummy [identity {VDD VSS}] ""]
+    set ring_bottom [list [list XDL ring_dummy [identity {VDD VSS}] ""]]
+    foreach {name flip} {X4 "" X3 h} {
+        lappend ring_bottom [member [find_instance mdll_core $name] mdll_core $flip]
+    }
+    lappend ring_bottom [list XDR ring_dummy [identity {VDD VSS}] ""]
+
+    # tap buffers under the meeting of the cells, each between the pins of its phase. they
+    # follow the midpoints of those pins, and the block moves to the least wire outside
+    # them. the second-level gates stand outside the block.
+    set centre [expr {[dict get $plan(ring_dummy) width] + [dict get $plan(delay_cell) width]}]
+    set cell_width [dict get $plan(delay_cell) width]
+    foreach stub [dict get $plan(delay_cell) stubs] {
+        set reach([lindex $stub 0]) [expr {$cell_width - [lindex $stub 1]}]
+    }
+    set ends {}
+    foreach {phase from to} {
+        0 -OUTP AP  4 -OUTN AN  1 OUTP AP  5 OUTN AN
+        2 OUTP -AP  6 OUTN -AN  3 -OUTP -AN  7 -OUTN -AP
+    } {
+        set a [expr {[string index $from 0] eq "-" ? -$reach([string trimleft $from -]) : $reach($from)}]
+        set b [expr {[string index $to 0] eq "-" ? -$reach([string trimleft $to -]) : $reach($to)}]
+        lappend ends [list $phase [expr {($a + $b) / 2}] [expr {min($a, $b)}] [expr {max($a, $b)}]]
+    }
+    set ends [lsort -real -index 1 $ends]
+    set pitch [dict get $plan(tap_buffer) width]
+    set inlet [lindex [lsearch -inline -index 0 [dict get $plan(tap_buffer) stubs] IN] 1]
+    set best ""
+    for {set step 0} {$step <= 500} {incr step} {
+        set start [expr {-25.0 + $step * 0.05}]
+        set outside 0.0
+        foreach end $ends slot {0 1 2 3 4 5 6 7} {
+            lassign $end phase mid low high
+            set x [expr {$start + $slot * $pitch + $inlet}]
+            set outside [expr {$outside + max(0.0, $low - $x) + max(0.0, $x - $high)}]
+        }
+        if {$best eq "" || $outside < [lindex $best 1] - 1e-6} { set best [list $start $outside] }
+    }
+    set buffers {}
+    foreach end $ends { lappend buffers XT[lindex $end 0] }
+    set names {}
+    foreach buffer [lreverse [lrange $buffers 0 3]] {
+        lappend names XG[string index $buffer end]
+    }
+    lappend names {*}$buffers
+    foreach buffer [lreverse [lrange $buffers 4 7]] {
+        if {$buffer ne "XT5"} { lappend names XG[string index $buffer end] }
+    }
+
+    # the select and its flip-flop head the tap row, under cell 1, whose enables they drive.
+    # tap 5, the select's w input, then takes a much longer track than the other taps.
+    set select_map [lindex [member [find_instance mdll_core XS] mdll_core] 2]
+    set taps [list \
+        [list XFF retime_ff [nested $select_map [lindex $flop 2] xs_] ""] \
+        [list XGATES select_gates [nested $select_map [identity $gate_ports] xs_] ""]]
+    foreach name $names {
+        lappend taps [member [find_instance mdll_core $name] mdll_core]
+    }
+    set offset [expr {-[lindex $best 0]}]
+    foreach item [lrange $taps 0 [expr {[lsearch -index 0 $taps [lindex $buffers 0]] - 1}]] {
+        set offset [expr {$offset + [dict get $plan([lindex $item 1]) width]}]
+    }
+    set shift [expr {$offset - $centre}]
+    set ring_start [expr {max(0.0, $shift)}]
+    set tap_start [expr {max(0.0, -$shift)}]
+    puts "tap buffers $buffers"
+
+    # en, pb and nb cross the tap row in the left end column
+    set rows [list \
+        [dict create style ring orient up start $ring_start members $ring_top] \
+        [dict create style tap orient down start $tap_start members $taps feeds {EN PB NB}] \
+        [dict create style ring orient down start $ring_start members $ring_bottom]]
+    build_block mdll_core $rows [dict get $schematic(mdll_core) ports] \
+        [dict create nudge 1 first {P0 P1 P2 P3 P4 P5 P6 P7}]
 
     # reports and gds
     foreach cell $cells {
@@ -849,7 +1260,9 @@ proc main {} {
         puts [format "cell %s %.2f x %.2f um, %.0f um2" $cell $w $h [expr {$w * $h}]]
         gds write $gds_dir/$cell.gds
     }
-    puts "channel tracks per leaf $height(tracks), row height $height(cell) um"
+    foreach style {ring tap} {
+        puts "$style rows: [dict get $heights($style) tracks] channel tracks, [dict get $heights($style) cell] um high"
+    }
 }
 
 if {[catch main message]} {

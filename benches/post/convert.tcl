@@ -17,6 +17,7 @@ set half [expr {$supply / 2.0}]
 # codes, read just before the next stop, and the latency of the last bit to move
 set right 0
 set wrong {}
+set transistor_codes [dict create]
 set latency 0.0
 foreach stop [schedule::convert_stops] {
     lassign $stop frame code
@@ -30,6 +31,7 @@ foreach stop [schedule::convert_stops] {
     if {[catch {meas::bits_to_code $bits $supply} read]} {
         set read "undecided"
     }
+    dict set transistor_codes $code $read
     if {$read == $code} {
         incr right
     } else {

@@ -1,0 +1,473 @@
+`timescale 1ns/1fs
+
+module logic_tb;
+
+    // the logic's delays, which the parameter file repeats
+    parameter real OUTPUT_DELAY_PS = 0.0;
+    parameter real INTERNAL_DELAY_PS = 0.0;
+
+    localparam real LSB = 0.3125;
+    localparam real PERIOD = 64 * LSB;
+    localparam real LATENCY_LIMIT = 10.0;
+    localparam real GRACE = 2.5;
+    localparam int  HOLDOFF_PERIODS = 48;
+    localparam real EDGE_OFFSET = 0.05;
+    localparam real STOP_WIDTH = 2.0;
+    localparam real NONE = 100.0;
+    localparam real FS = 1.0e6;
+
+    // pins, unknown until driven
+
+    logic       en;
+    logic       rst_n;
+    logic       ref_pin;
+    logic       stop_pin;
+    logic [5:0] code;
+    logic       valid;
+
+    tdc_model #(
+        .OUTPUT_DELAY_PS   (OUTPUT_DELAY_PS),
+        .INTERNAL_DELAY_PS (INTERNAL_DELAY_PS)
+    ) model (
+        .EN    (en),
+        .RST_N (rst_n),
+        .REF   (ref_pin),
+        .STOP  (stop_pin),
+        .CODE  (code),
+        .VALID (valid)
+    );
+
+    // results
+
+    int  passed = 0;
+    int  failed = 0;
+    int  late = 0;
+    int  stops = 0;
+    real worst_latency = 0.0;
+
+    task automatic expect_equal(input string what, input logic [31:0] got, input logic [31:0] want);
+        if (got === want) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s at %0.3f ns: got %0d, expected %0d", what, $realtime, got, want);
+        end
+    endtask
+
+    // Icarus 13 returns 1 from $isunknown on a concatenation, so the reduction stands in for it
+    function automatic bit unknown(input logic [31:0] value);
+        return (^value) === 1'bx;
+    endfunction
+
+    task automatic wait_until(input real t);
+        if (t > $realtime) #(t - $realtime);
+    endtask
+
+    // Checks code and valid at time, and again after the grace if they are wrong then, to tell
+    // a late code from a wrong one. The checks wait in a queue, because Icarus lets a process
+    // forked from an automatic task read the arguments of the task's next call.
+    string check_names[$];
+    real   check_times[$];
+    int    check_codes[$];
+    bit    check_code_too[$];
+    bit    check_valids[$];
+    event  check_added;
+
+    function automatic void queue_check(input string what, input real time_limit, input int want_code,
+                                        input bit check_code, input bit want_valid);
+        check_names.push_back(what);
+        check_times.push_back(time_limit);
+        check_codes.push_back(want_code);
+        check_code_too.push_back(check_code);
+        check_valids.push_back(want_valid);
+        -> check_added;
+    endfunction
+
+    // a wait on the size of a queue never wakes in Icarus 13
+    initial begin
+        forever begin
+            while (check_names.size() == 0) @(check_added);
+            expect_output(check_names[0], check_times[0], check_codes[0], check_code_too[0], check_valids[0]);
+            void'(check_names.pop_front());
+            void'(check_times.pop_front());
+            void'(check_codes.pop_front());
+            void'(check_code_too.pop_front());
+            void'(check_valids.pop_front());
+        end
+    end
+
+    task automatic expect_output(input string what, input real time_limit, input int want_code, input bit check_code,
+                                 input bit want_valid);
+        wait_until(time_limit);
+        if ((!check_code || code === 6'(want_code)) && valid === want_valid) begin
+            passed++;
+            return;
+        end
+        wait_until(time_limit + GRACE);
+        if ((!check_code || code === 6'(want_code)) && valid === want_valid) begin
+            late++;
+            $display("LATE %s: right only after %0.1f ns", what, LATENCY_LIMIT);
+        end else begin
+            failed++;
+            $display("FAIL %s at %0.3f ns: code %0d valid %b, expected code %0d valid %b", what, $realtime, code,
+                     valid, want_code, want_valid);
+        end
+    endtask
+
+    // reference, rising at every multiple of the period from the first
+
+    initial begin
+        #3.0;
+        ref_pin = 1'b0;
+        for (int n = 1; ; n++) begin
+            wait_until(n * PERIOD);
+            ref_pin = 1'b1;
+            wait_until((n + 0.5) * PERIOD);
+            ref_pin = 1'b0;
+        end
+    end
+
+    // launch
+
+    real launch_time;
+
+    function automatic real launch_reference();
+        return model.launch_reference / FS;
+    endfunction
+
+    // crossing m after the launch, on the nominal grid
+    function automatic real crossing_time(input int m);
+        return launch_time + model.crossing0 / FS + m * LSB;
+    endfunction
+
+    // counter decodes, sampled late in each ring cycle from the first whole frame
+
+    int launch_count = 0;
+
+    function automatic bit still_running(input int launch);
+        return launch_count == launch && (en && rst_n) === 1'b1;
+    endfunction
+
+    initial begin
+        int launch;
+        int position;
+        int frame;
+        int cycle;
+
+        forever begin
+            wait (launch_count > 0 && (en && rst_n) === 1'b1);
+            launch = launch_count;
+            position = 64;
+            while (still_running(launch)) begin
+                frame = position / 64;
+                cycle = (position % 64) / 8;
+                wait_until(crossing_time(position) + 0.9 * LSB);
+                if (still_running(launch) && position % 8 == 7) begin
+                    expect_equal($sformatf("pfd_clr in cycle %0d of frame %0d", cycle, frame), 32'(model.pfd_clr),
+                                 32'(cycle == 2));
+                end
+                if (still_running(launch) && position % 64 == 51) expect_equal("tc low before b = 7", 32'(model.tc), 0);
+                if (still_running(launch) && position % 64 == 59) expect_equal("tc high before the retime edge", 32'(model.tc), 1);
+                position++;
+            end
+            wait (launch_count != launch);
+        end
+    end
+
+    // tc falls on the ck_b edge that the retime flip-flop samples it with
+    initial begin
+        int launch;
+        int frame;
+        real settled;
+
+        forever begin
+            wait (launch_count > 0 && (en && rst_n) === 1'b1);
+            launch = launch_count;
+            settled = (model.ck_b_delay + model.output_delay) / FS + 0.05;
+            for (frame = 1; still_running(launch); frame++) begin
+                wait_until(crossing_time(64 * frame + 60) + settled);
+                if (still_running(launch)) expect_equal("tc low after b = 7", 32'(model.tc), 0);
+            end
+            wait (launch_count != launch);
+        end
+    end
+
+    // outputs: never unknown after the first reset, and code or valid move only after a stop,
+    // after a period without one, or in reset
+
+    logic reset_seen = 1'b0;
+    real  reset_time = -1.0e9;
+    real  stop_times[$];
+    real  drop_times[$];
+    real  last_stop = -1.0e9;
+
+    always @(en or rst_n) begin
+        if ((en && rst_n) === 1'b0) begin
+            reset_seen = 1'b1;
+            reset_time = $realtime;
+        end
+    end
+
+    always @(code or valid or model.tc or model.hold or model.pfd_clr) begin
+        if (reset_seen && $realtime - reset_time > 2.0 && unknown({code, valid, model.tc, model.hold, model.pfd_clr})) begin
+            expect_equal("unknown output", 32'({code, valid, model.tc, model.hold, model.pfd_clr}), 0);
+        end
+    end
+
+    always @(code or valid) begin
+        real now;
+        real after;
+        bit allowed;
+
+        now = $realtime;
+        after = 1.0e9;
+        allowed = (en && rst_n) !== 1'b1 || now - reset_time <= 2.0;
+        foreach (stop_times[i]) begin
+            if (now >= stop_times[i] && now - stop_times[i] < after) after = now - stop_times[i];
+        end
+        foreach (drop_times[i]) begin
+            if (!valid && now >= drop_times[i] && now - drop_times[i] < after) after = now - drop_times[i];
+        end
+        if (now >= last_stop && now - last_stop <= LATENCY_LIMIT + GRACE && now - last_stop > worst_latency) begin
+            worst_latency = now - last_stop;
+        end
+        if (reset_seen && !allowed) begin
+            if (after <= LATENCY_LIMIT) begin
+                passed++;
+            end else if (after <= LATENCY_LIMIT + GRACE) begin
+                late++;
+                $display("LATE code or valid moved %0.3f ns after the last stop or missing period", after);
+            end else begin
+                expect_equal($sformatf("code or valid moved %0.3f ns after the last stop", now - last_stop), 1, 0);
+            end
+        end
+    end
+
+    // stops
+
+    bit  expected_valid = 1'b0;
+    real previous_stop = -1.0e9;
+
+    function automatic real frame_start(input int frame);
+        return launch_time + frame * PERIOD;
+    endfunction
+
+    // A stop at position LSB after the reference edge of frame, counted from the launch; the
+    // position may pass 64 for a stop in a later frame. The check runs beside the next stops.
+    task automatic stop_at(input int frame, input real position, input string name);
+        real stop_time;
+        int stop_frame;
+        int stop_code;
+        bit stop_valid;
+
+        stop_frame = frame + $rtoi($floor(position / 64));
+        stop_code = $rtoi($floor(position - 64 * $floor(position / 64)));
+        stop_time = frame_start(frame) + position * LSB;
+        if (stop_time - previous_stop < 32 * LSB - 0.001) begin
+            $fatal(1, "testbench stops %0.3f ns apart", stop_time - previous_stop);
+        end
+        previous_stop = stop_time;
+        stop_valid = stop_frame >= HOLDOFF_PERIODS;
+
+        wait_until(stop_time);
+        stop_pin = 1'b1;
+        stop_times.push_back(stop_time);
+        if (stop_times.size() > 4) void'(stop_times.pop_front());
+        last_stop = stop_time;
+        stops++;
+        expected_valid = stop_valid;
+        queue_check($sformatf("%s, frame %0d, stop at %0.2f", name, stop_frame, position - 64 * (stop_frame - frame)),
+                    stop_time + LATENCY_LIMIT, stop_code, 1'b1, stop_valid);
+        #(STOP_WIDTH);
+        stop_pin = 1'b0;
+    endtask
+
+    // a period without a stop: valid holds through it and drops within the next
+    task automatic no_stop(input int frame, input string name, input real next_position);
+        if (frame >= HOLDOFF_PERIODS) begin
+            drop_times.push_back(frame_start(frame + 1));
+            if (drop_times.size() > 4) void'(drop_times.pop_front());
+            wait_until(frame_start(frame + 1) - 0.1);
+            expect_equal($sformatf("%s: valid through frame %0d", name, frame), 32'(valid), 32'(expected_valid));
+            if (next_position * LSB >= LATENCY_LIMIT) begin
+                queue_check($sformatf("%s: valid after frame %0d", name, frame), frame_start(frame + 1) + LATENCY_LIMIT,
+                            0, 1'b0, 1'b0);
+            end
+        end
+        expected_valid = 1'b0;
+    endtask
+
+    // one stop or none a frame
+    real positions[$];
+
+    task automatic run_frames(inout int frame, input string name);
+        for (int i = 0; i < positions.size(); i++) begin
+            if (positions[i] == NONE) begin
+                no_stop(frame, name, i + 1 < positions.size() ? positions[i + 1] : 0.0);
+            end else begin
+                stop_at(frame, positions[i], name);
+            end
+            frame++;
+        end
+    endtask
+
+    // stops in LSB from the start of frame, 10 ns apart or more, then on to the frame after the last
+    task automatic run_train(inout int frame, input string name);
+        foreach (positions[i]) stop_at(frame, positions[i], name);
+        frame += $rtoi($floor(positions[positions.size() - 1] / 64)) + 1;
+    endtask
+
+    task automatic holdoff_frames(inout int frame, input string name);
+        positions.delete();
+        for (int n = 0; n < HOLDOFF_PERIODS; n++) begin
+            positions.push_back((33 * n) % 64 + 0.5);
+        end
+        run_frames(frame, {name, ", hold-off"});
+        positions = '{30.5};
+        run_frames(frame, {name, ", first after the hold-off"});
+    endtask
+
+    // The model decides on the launch only at crossing 4, after the first stop of the frame, so
+    // the frames are counted from the expected edge and the launch is checked when it comes.
+    string launch_name;
+
+    task automatic expect_launch(input real expected, input string name);
+        launch_time = expected;
+        launch_name = name;
+        wait_until(expected + 0.1);
+        expect_equal({name, ": code after the launch"}, 32'(code), 0);
+        expect_equal({name, ": valid after the launch"}, 32'(valid), 0);
+    endtask
+
+    always @(model.launches) begin
+        launch_count++;
+        expect_equal({launch_name, ": launching edge"},
+                     32'(launch_reference() - launch_time < 0.001 && launch_reference() - launch_time > -0.001), 1);
+    end
+
+    // EN low for three periods, then high at offset into a period with RST_N held high
+    task automatic cycle_enable(input real offset, input string name);
+        real rise;
+        real expected_launch;
+        int frame;
+
+        wait_until(last_stop + 2 * LATENCY_LIMIT);
+        en = 1'b0;
+        #(3 * PERIOD);
+        rise = ($floor($realtime / PERIOD) + 1) * PERIOD + offset;
+        wait_until(rise);
+        en = 1'b1;
+        expected_launch = rise - offset + (offset < PERIOD / 2 ? PERIOD : 2 * PERIOD);
+
+        // a stop while the ring is parked changes nothing
+        fork
+            begin
+                #(2.0);
+                stop_pin = 1'b1;
+                #(STOP_WIDTH);
+                stop_pin = 1'b0;
+            end
+        join_none
+
+        expect_launch(expected_launch, name);
+        expected_valid = 1'b0;
+        frame = 0;
+        holdoff_frames(frame, name);
+        positions = '{0.5, 1.5, 6.5, 7.5, 8.5, 56.5, 62.5, 63.5};
+        run_frames(frame, {name, ", after the hold-off"});
+    endtask
+
+    // sequence
+
+    initial begin
+        int frame;
+        int named[8];
+
+        wait (model.loaded);
+        if (model.period != PERIOD * FS || model.step != 0.0) $fatal(1, "testbench: needs a 20 ns period and no step");
+        for (int j = 0; j < 8; j++) begin
+            if (model.stage[j] != model.stage[0] || model.sample[j] != model.crossing0) begin
+                $fatal(1, "testbench: needs equal stages and every arbiter sampling at crossing0_ps");
+            end
+        end
+
+        // reset with the other inputs unknown
+        #2.0;
+        rst_n = 1'b0;
+        #1.5;
+        expect_equal("outputs known with RST_N low and the rest unknown", 32'(unknown({code, valid, model.tc, model.hold, model.pfd_clr})), 0);
+        en = 1'b0;
+        stop_pin = 1'b0;
+        #40.0;
+        expect_equal("reset state", 32'({model.tc, model.hold, model.pfd_clr, valid, code}),
+                     32'({1'b0, 1'b1, 1'b1, 1'b0, 6'd0}));
+
+        // EN and RST_N rise together while REF is high
+        wait_until(3 * PERIOD + 4.0);
+        en = 1'b1;
+        rst_n = 1'b1;
+        expect_launch(4 * PERIOD, "first");
+        frame = 0;
+        holdoff_frames(frame, "first");
+
+        // every code at its centre and near both of its edges
+        positions.delete();
+        for (int n = 0; n < 64; n++) positions.push_back((33 * n) % 64 + 0.5);
+        run_frames(frame, "centre");
+        positions.delete();
+        for (int n = 0; n < 64; n++) positions.push_back((33 * n) % 64 + EDGE_OFFSET);
+        run_frames(frame, "low edge");
+        positions.delete();
+        for (int n = 0; n < 64; n++) positions.push_back((33 * n) % 64 + 1.0 - EDGE_OFFSET);
+        run_frames(frame, "high edge");
+
+        // latency over one ring cycle in sixteenths of an LSB, alternate stops a cycle apart so
+        // that every code differs from the one before
+        positions.delete();
+        for (int n = 0; n < 128; n++) positions.push_back(32.0 + 8 * (n % 2) + (n + 0.5) / 16.0);
+        run_frames(frame, "latency sweep");
+        positions = '{24.5};
+        run_frames(frame, "filler");
+
+        // named codes
+        named = '{0, 1, 6, 7, 8, 56, 62, 63};
+        foreach (named[i]) begin
+            positions = '{named[i] + EDGE_OFFSET, named[i] + 0.5, named[i] + 1.0 - EDGE_OFFSET};
+            run_frames(frame, $sformatf("code %0d", named[i]));
+        end
+        positions = '{40.5};
+        run_frames(frame, "filler");
+
+        // stops exactly 10 ns apart, within a frame and across the frame boundary
+        positions = '{8.5, 40.5, 72.95, 104.95, 151.05, 183.05, 223.5, 255.5};
+        run_train(frame, "10 ns apart in a frame");
+        positions = '{48.5, 80.5, 120.05, 152.05, 184.95, 216.95, 255.95, 287.95};
+        run_train(frame, "10 ns apart across the boundary");
+        positions = '{63.5, 95.5, 127.95, 159.95};
+        run_train(frame, "code 63, then 10 ns later");
+
+        // periods without a stop
+        positions = '{40.5, NONE, 40.5};
+        run_frames(frame, "missing stop");
+        positions = '{63.95, NONE, 50.5};
+        run_frames(frame, "code 63, then a missing stop");
+        positions = '{20.5, NONE, 0.5};
+        run_frames(frame, "missing stop, then an early one");
+        positions = '{30.5, NONE, NONE, 5.5, 60.5};
+        run_frames(frame, "two missing stops");
+
+        // EN cycled with RST_N held high
+        cycle_enable(14.0, "enable with REF low");
+        cycle_enable(4.0, "enable with REF high");
+
+        wait_until(last_stop + LATENCY_LIMIT + 2 * GRACE);
+        expect_equal("re-injections missed", model.missed_injections, 0);
+        expect_equal("launches before the reference edge", model.early_launches, 0);
+        $display("stops = %0d", stops);
+        $display("latency_ns = %0.3f", worst_latency);
+        $display("late_launches = %0d", model.late_launches);
+        $display("%0d passed, %0d failed, %0d late", passed, failed, late);
+        $finish;
+    end
+
+endmodule

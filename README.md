@@ -76,8 +76,15 @@ column is five fixed seeds at tt. Rows that miss their limit are listed in
 | free ring at 0.4 V / VDD - 0.4 V / VDD (project rows) | at most 320 / at least 500 / below 800 MHz | 150.7 / 602.0 / 604.9 MHz | 101.4 / 422.7 / 425.3 MHz | 243.6 / 768.7 / 771.5 MHz | | schematic |
 | locked VCTRL from the nearer rail (project row) | at least 0.4 V | 0.713 V | 0.640 V | 0.586 V | | schematic |
 | supply current with EN low (ff_hot) | at most 2 uA | | | 0.19 uA | | schematic |
-| DNL, INL, model agreement | | not built | | | | model |
-| jitter (stretch) | at most 0.05 LSB | not built | | | | estimate |
+| DNL of the timed model | at most 0.5 LSB | 0.125 LSB | 0.063 LSB | 0.125 LSB | | model, work runs of the model bench of 2026-12-23 |
+| INL of the timed model | at most 1 LSB | 0.178 LSB | 0.120 LSB | 0.146 LSB | | model, same runs |
+| model against transistors at the 64 centres | 64 | see the CI run | | | | model and schematic |
+| jitter (stretch), estimate from .noise | at most 0.05 LSB | 0.040 LSB | 0.014 LSB | 0.094 LSB | | schematic, work runs of the jitter bench of 2026-12-23 |
+| logic bench failures (model, Liberty delays) | 0 | 0 | | | | model and logic, listed misses in `benches/logic.tcl` |
+| reset test, unknown outputs | 0 | 0 | | | | logic |
+| routed logic, worst setup / hold slack (5 % derate) | at least 0 ns | -0.639 / 0.114 ns (slow and fast Liberty corners) | | | | OpenROAD flow of 2026-12-23 03:47 UTC (`tclsh scripts/flow.tcl`) |
+| routed logic, route violations | 0 | 0 | | | | OpenROAD flow |
+| extracted ring core at VCTRL = VDD - 0.4 V (`signoff/mdll_core.toml`) | at least 500 MHz | 200.9 MHz | 139.5 MHz | 260.0 MHz | | extracted core, `signoff run signoff/mdll_core.toml` of 2026-12-23 |
 
 The power row is set at tt alone, and the power-down row at ff_hot alone; the other
 corners are printed for information. In that CI run cp_buffer's transient stopped with
@@ -94,12 +101,20 @@ Run the converter at typical and print its codes and figures:
 
     make convert
 
-Run the tests, the whole sign-off and print the open items (this is what CI runs):
+Run the tests, the whole sign-off of both configurations (`signoff/mdll_core.toml`, the
+drawn core, and `signoff/tdc.toml`, the converter) and print the open items (this is what
+CI runs):
 
     make test
 
+Draw the core with Magic (`make layout`, also part of `make all`), and take the logic
+through the OpenROAD flow to refresh the routed delays in `flow/routed_delays.txt`
+(`make flow`). Draw the datasheet's plots from a whole sign-off run's records with gnuplot,
+outside CI (`make plots RUN=build/signoff/tdc NAME="the run's name"`).
+
 The project needs the `signoff` command of the chip image, with ngspice 45, Icarus
-Verilog 13, tclsh with tcllib and the sky130A kit under `$PDK_ROOT`. signoff's last
+Verilog 13, Magic, OpenROAD with Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`), tclsh
+with tcllib and the sky130A kit under `$PDK_ROOT`. signoff's last
 line is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
@@ -125,6 +140,12 @@ by the Tcl post scripts in `benches/post/` with the tested procedures of
 | pump | the charge pump's source and sink over VCTRL, and UP and DN overlap | ratio_min, ratio_max, overlap_ps | short | 10 / 10 s |
 | ring_range | open-loop ring at the pump's lowest and highest VCTRL and at VDD, and the lock bracketed twice | f_low_mhz, f_high_mhz, f_vdd_mhz, vlock_headroom_v | 9 runs of 45 ns to 90 ns | 2.5 / 2.2 min (seven runs) |
 | powerdown | EN low with REF and STOP running, at ff_hot | idd_ua | 225 ns | 1.1 min at ff_hot |
+| model | lock search, then the block runs (the last closed-loop pass for the stage delays, the step and the logic clocks, and the arbiter search through the stop path), then the timed model swept 16 points to an LSB | dnl_lsb, inl_lsb, offset_lsb | lock search and 12 arbiter runs of 10 ns | about 7.5 min a job (ss_cold work run, analysis time) |
+| jitter | lock search, then one stage's .noise at its switching point over the ring node's slew, 64 transitions | rms_lsb, stage_jitter_fs, poly_share_pct, bias_share_pct, rms_bound_lsb | 3 to 5 runs of 45 ns, DC sweeps, two noise sweeps | 67 s / 73 s |
+| logic | the real-number model and the logic in Icarus, 14 delay cases, 538 stops each | failures, latency_ns | 11 us a case | about 12 s for all cases |
+| logic_reset | reset with the other pins unknown, released from EN and from RST_N, slow and fast | unknown_outputs | 1.2 us a run | under 1 s |
+| flow | `rtl/tdc_logic.sv` through the stock OpenROAD flow on sky130hd, then OpenSTA at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, derate_pct, route_violations | | about 2.5 CPU min |
+| core_ring (`signoff/mdll_core.toml`) | the extracted core running free at VCTRL = VDD - 0.4 V with vtoi, bias, the idle pump and the arbiters | f_high_mhz, step_spread_ps | 45 ns | seconds |
 
 Times are the 'Total analysis time' that every deck prints (`rusage time`) in the
 clean-clone CI run of 2026-12-22 at commit 263c950, which took 88.8 minutes on eight cores
@@ -141,3 +162,4 @@ ring_range deck has since gained its second bracket (two runs of 45 ns).
 - `doc/design_review.rst`: the review of the plan, each finding with its fix and the
   run that covers it.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
+- `doc/datasheet.rst`: the converter's reference manual for integration.
