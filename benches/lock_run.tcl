@@ -149,12 +149,13 @@ proc model_timing {table first_frame last_frame} {
         lappend taps [dict get $table tap$k]
     }
     set crossings [meas::phase_crossings $t $taps]
-    set starts {}
+    set edges {}
     foreach x [meas::crossings $t [dict get $table refp] $half rise] {
         if {$x > [schedule::ref_middle $first_frame] && $x < [schedule::ref_middle [expr {$last_frame + 1}]]} {
-            lappend starts $x
+            lappend edges $x
         }
     }
+    set starts [meas::frame_starts $crossings $edges [expr {$schedule::lsb * 2}]]
     set frames [meas::frame_crossings $crossings $starts]
     set stages [meas::stage_delays $frames]
     set step [meas::model_step $frames $stages]

@@ -177,6 +177,24 @@ real-number model with parameters from block runs of the same corner or seed.
      -
      - schematic
 
+Plots
+-----
+
+The plots are drawn by ``scripts/plots.tcl`` (``make plots``) from the records of the
+sign-off run named in each title.
+
+.. image:: model_linearity.png
+   :alt: DNL and INL against code from the timed model at tt, ss_cold and ff_hot
+
+.. image:: reinjection_step.png
+   :alt: largest re-injection step after lock at each corner and seed
+
+.. image:: startup_tt.png
+   :alt: VCTRL, EN and VALID after EN at tt, with the first valid code
+
+.. image:: mdll_core_layout.png
+   :alt: drawn ring core, three rows
+
 Power-down and start-up
 -----------------------
 

@@ -498,19 +498,31 @@ model's code edges. The sweep's resolution is 1/16 LSB, so DNL reads in steps of
 edge with the expected time by exact equality of reals, which a parameter set of measured
 delays failed by rounding. The edge is now compared within 1 fs.
 
-**A planted fault must move the model.** A first patch wrote phase 5's tap buffer out
-device by device with a wider first stage. With only the n device tenfold (4.2 um) the
-model's DNL at tt rose from 0.125 LSB to 0.44 LSB, inside the 0.5 LSB limit; with both
-devices tenfold the extra load on the ring node stopped the lock search at ss_cold, where
-the ring already locks near its top speed. That patch was dropped. The planted fault is
-now ``tests/faults/long_tap_buffer.patch``: phase 2's tap buffer written out with its
-output stage typed l=1.8 for l=0.18. In signoff sim runs of the model bench on a patched
-copy (2026-12-23, tt, ss_cold and ff_hot, schematic) tap 2 crosses out of its place in
-the phase order at all three corners, so the block run that times the crossings stops
-('crossing 3 is phase 3, expected 2' at tt and ss_cold, 'crossing 1 is phase 6, expected
-0' at ff_hot) and the rows dnl and inl fail with no figure. The fault is caught by the
-bench stopping, not by a DNL figure beyond its limit; a milder slip that keeps the phase
-order but moves a code edge by more than 0.375 LSB at every corner was not tried.
+**The block run lost crossing 0 at two seeds.** The clean-clone CI run of 2026-12-23 at
+commit 2242f39 stopped the convert and model benches at seeds 2 and 5 with 'crossing 0 is
+phase 0, expected 7'. Each frame was opened at the reference edge at the mux, but crossing
+0 is the ring's own phase 7 edge, which meets that edge and comes up to 212 ps before it
+at seed 2 (and 120 ps to 224 ps after it at the corners). Each frame now opens just ahead
+of the phase 7 crossing nearest the reference edge (``meas::frame_starts``). Read again
+from that run's own records, the lock search's last frames give the same parameters at
+tt and ff_hot as before and a full set at seeds 2 and 5. The benches themselves were not
+rerun at those seeds after the change.
+
+**A planted fault must move the model, and none does yet.** A first patch wrote phase 5's
+tap buffer out device by device with a wider first stage. With only the n device tenfold
+(4.2 um) the model's DNL at tt rose from 0.125 LSB to 0.44 LSB, inside the 0.5 LSB limit;
+with both devices tenfold the extra load on the ring node stopped the lock search at
+ss_cold, where the ring already locks near its top speed. A second patch typed phase 2's
+tap buffer output stage l=1.8 for l=0.18. Tap 2 then crosses out of its place in the
+phase order at all three corners, the block run stops ('crossing 3 is phase 3, expected
+2' at tt and ss_cold), and the rows dnl and inl give no figure. signoff counts a row
+without a figure as no failure, so the clean-clone CI run at commit 2242f39 failed the
+fault check. At l=0.54 the DNL was 0.4375 LSB at tt and 0.5 LSB at ss_cold, inside the
+limit (signoff sim of the model bench on a patched copy, 2026-12-23). Read again with the
+frame starts above, that run's records give tap 2 late by about 90 ps at ff_hot, 100 ps
+at tt and 150 ps at ss_cold, so a length near l=0.8 would move it late enough at every
+corner while keeping the order. That was not run, and the fault is listed
+(``fault_circuit_model``).
 
 Jitter and matching estimates
 -----------------------------

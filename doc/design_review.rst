@@ -435,3 +435,27 @@ sign-off benches of ``signoff/tdc.toml``.
      - Stretch row, printed only; the bound that adds the shared part in step is printed
        beside it.
      - ``jitter``
+   * - R25
+     - A copy of counter A without reset, cleared by ck_a edges while HOLD was high, left
+       the coarse bits unknown in the first start of the restart run at tt (three wrong
+       codes with VALID high), while the logic benches passed because the model's parked
+       ring clocks ck_a on every reference edge.
+     - high
+     - The copy has the reset of the rest of the logic (0.21 ns of setup slack lost on the
+       path into the stop capture).
+     - ``restart`` at tt, signoff sim of 2026-12-23
+   * - R26
+     - The model block run opened each frame at the reference edge at the mux, but the
+       ring's phase 7 crossing comes up to 212 ps before that edge at seed 2, so the convert
+       and model benches stopped at seeds 2 and 5.
+     - high
+     - Each frame opens just ahead of the phase 7 crossing nearest the reference edge.
+     - clean-clone CI run of 2026-12-23 at commit 2242f39 (the failure); records of that
+       run read again (the fix)
+   * - R27
+     - No planted slip in a tap buffer moves a model figure past its limit at every corner
+       while the phases stay in order (four slips tried).
+     - medium
+     - Listed (``fault_circuit_model``); a tap buffer output stage near l=0.8 is the next
+       try.
+     - ``model`` on patched copies, signoff sim of 2026-12-23

@@ -94,12 +94,18 @@ foreach line [lrange $lines 1 end] {
     incr count
 }
 close $points
-if {$count != 8} {
-    error "plots: $values holds $count re-injection steps, not 8 (three corners, five seeds)"
+# a seed whose bench gave no figure is left out and named in the title
+if {$count < 3} {
+    error "plots: $values holds $count re-injection steps, fewer than the three corners"
+}
+set absent [expr {8 - $count}]
+set step_title "Re-injection step, schematic: $name"
+if {$absent > 0} {
+    append step_title " ($absent seeds gave no figure)"
 }
 gnuplot "$style
 set output '[file join $out reinjection_step.png]'
-set title 'Re-injection step, schematic: $name'
+set title '$step_title'
 set ylabel 'largest step after lock (ps)'
 set style fill solid 0.5
 set boxwidth 0.6

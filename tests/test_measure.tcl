@@ -664,6 +664,34 @@ test frame_crossings-3 {a frame cut short} -body {
     meas::frame_crossings [ring_crossings 1000 10 60] {995}
 } -returnCodes error -match glob -result {*fewer than 65 crossings*}
 
+test frame_starts-1 {phase 7 after the edge opens the frame} -body {
+    set crossings [ring_crossings 1000 10 200]
+    set starts [meas::frame_starts $crossings {996 1637} 40]
+    set frames [meas::frame_crossings $crossings $starts]
+    list [lindex $frames 0 0] [lindex $frames 1 0]
+} -result {1000 1640}
+
+test frame_starts-2 {phase 7 before the edge opens the frame} -body {
+    set crossings [ring_crossings 1000 10 200]
+    set starts [meas::frame_starts $crossings {1004 1643} 40]
+    set frames [meas::frame_crossings $crossings $starts]
+    list [lindex $frames 0 0] [lindex $frames 1 0]
+} -result {1000 1640}
+
+test frame_starts-3 {the nearer of two phase 7 crossings, on either side} -body {
+    set crossings [ring_crossings 1000 10 200]
+    list [lindex [meas::frame_crossings $crossings [meas::frame_starts $crossings {1036} 100]] 0 0] \
+        [lindex [meas::frame_crossings $crossings [meas::frame_starts $crossings {1044} 100]] 0 0]
+} -result {1000 1080}
+
+test frame_starts-4 {no phase 7 crossing near the edge} -body {
+    meas::frame_starts [ring_crossings 1000 10 200] {1040} 20
+} -returnCodes error -match glob -result {no phase 7 crossing within 20 *}
+
+test frame_starts-5 {no edges} -body {
+    meas::frame_starts [ring_crossings 1000 10 200] {} 20
+} -returnCodes error -match glob -result {reference edges*}
+
 test stage_delays-1 {means by position, the injected interval left out} -body {
     near [meas::stage_delays [list [patterned_frame 0] [patterned_frame 1000]]] {10 11 12 13 14 15 16 17}
 } -result 1
