@@ -94,13 +94,17 @@ Timing
 Performance
 -----------
 
-Figures marked schematic are from the clean-clone sign-off run of 2026-12-22 at commit
-1c1265c (``make test``, ngspice 45, trapezoidal integration with a 12.5 ps step cap), with
-the analog blocks as transistors and the ring core as its schematic with estimated wire
-loads; the extracted core is not yet in the converter's sign-off (see Known limits).
-Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the
-mismatch column is five fixed seeds at tt. The model figures come from the timed
-real-number model with parameters from block runs of the same corner or seed.
+Figures are from the clean-clone sign-off run of 2026-12-23 at commit 2242f39 (``make
+test``, ngspice 45, trapezoidal integration with a 12.5 ps step cap), except those marked
+(B), which are from the run of 2026-12-22 at commit 1c1265c. The analog blocks are
+transistors and the ring core is its schematic with estimated wire loads; the extracted
+core is not yet in the converter's sign-off (see Known limits). Corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the mismatch column is five fixed
+seeds at tt. Model figures come from the timed real-number model with parameters from
+block runs of the same corner, its DNL and INL from a sweep of 16 points to an LSB. The
+jitter figure is an estimate from ``.noise`` of one ring stage, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The routed logic misses
+setup at the slow Liberty corner (see Known limits).
 
 .. list-table::
    :header-rows: 1
@@ -118,21 +122,21 @@ real-number model with parameters from block runs of the same corner or seed.
      - 64
      - 57
      - 64
-     - 64
+     - 64 at every seed (B)
      - schematic
    * - Re-injection step
      - 78 ps
      - 80.2 ps
      - 34.1 ps
-     - 178.2 ps
-     - 54.5 to 96.7 ps
+     - 154.2 ps
+     - 54.5 to 96.7 ps (B)
      - schematic
    * - Cycles to settle from 30 mV
      - 30
      - 18
      - 31
      - 15
-     - 12 to 22
+     - 12 to 22 (B)
      - schematic
    * - Sign changes while settling
      - 1
@@ -153,21 +157,21 @@ real-number model with parameters from block runs of the same corner or seed.
      - 165.5 ns
      - 192.1 ns
      - 801.2 ns
-     - 164.0 to 188.8 ns
-     - schematic
+     - 164.0 to 188.8 ns (B)
+     - schematic (B)
    * - Pump buffer phase margin
      - 60 degrees
      - 87.5
      - 89.0
      - 86.3
      -
-     - schematic
+     - schematic (B)
    * - Power, converting every period
      - 1.0 mW at tt
      - 0.718 mW
-     - 0.557 mW
-     - 1.032 mW
-     - 0.715 to 0.737 mW
+     - 0.557 mW (B)
+     - 1.032 mW (B)
+     - 0.715 to 0.737 mW (B)
      - schematic
    * - Supply current, EN low
      - 2 uA at ff_hot
@@ -175,7 +179,49 @@ real-number model with parameters from block runs of the same corner or seed.
      -
      - 0.19 uA
      -
+     - schematic (B)
+   * - CODE latency after the stop
+     - 10 ns
+     - 8.86 ns
+     - 9.16 ns
+     - 8.69 ns
+     - 8.84 to 8.88 ns (B)
      - schematic
+   * - DNL
+     - 0.5 LSB
+     - 0.125 LSB
+     - 0.063 LSB
+     - 0.125 LSB
+     -
+     - model
+   * - INL
+     - 1 LSB
+     - 0.180 LSB
+     - 0.117 LSB
+     - 0.146 LSB
+     -
+     - model
+   * - Model against transistors at the 64 centres
+     - 64
+     - 64
+     - 57
+     - 39
+     -
+     - model and schematic
+   * - Jitter, estimate from .noise (stretch)
+     - 0.05 LSB
+     - 0.040 LSB
+     - 0.014 LSB
+     - 0.094 LSB
+     -
+     - schematic
+   * - Extracted ring core at VCTRL = VDD - 0.4 V
+     - 500 MHz
+     - 200.9 MHz
+     - 139.5 MHz
+     - 260.0 MHz
+     -
+     - extracted
 
 Plots
 -----
@@ -222,3 +268,7 @@ Every row that is not yet met is listed, with its best figure and its reason, in
   outputs miss setup at the slow Liberty corner (ss_100C_1v60) by 0.64 ns: CODE and VALID
   leave their registers about 1.9 ns after the CK_A edge at the port against the 1.25 ns
   that the output budget allows (OpenROAD flow of 2026-12-23 03:47 UTC).
+- The timed model agrees with the transistors at all 64 centres at tt, but at 39 of them
+  at ff_hot, where its transfer sits about half an LSB late, so the centres lie near its
+  code edges; at ss_cold it shows none of the transistors' seven select misses.
+- The jitter estimate at ff_hot is 0.094 LSB against the 0.05 LSB stretch goal.

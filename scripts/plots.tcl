@@ -61,7 +61,7 @@ foreach corner $corners {
 }
 gnuplot "$style
 set output '[file join $out model_linearity.png]'
-set multiplot layout 2,1 title 'Timed model, 16 points an LSB: $name'
+set multiplot layout 2,1 title \"Timed model, 16 points an LSB\\n$name\"
 set ylabel 'DNL (LSB)'
 set xrange \[0:64\]
 plot [join $plots_dnl {, }]
@@ -99,13 +99,13 @@ if {$count < 3} {
     error "plots: $values holds $count re-injection steps, fewer than the three corners"
 }
 set absent [expr {8 - $count}]
-set step_title "Re-injection step, schematic: $name"
+set step_title "Re-injection step, schematic\\n$name"
 if {$absent > 0} {
     append step_title " ($absent seeds gave no figure)"
 }
 gnuplot "$style
 set output '[file join $out reinjection_step.png]'
-set title '$step_title'
+set title \"$step_title\"
 set ylabel 'largest step after lock (ps)'
 set style fill solid 0.5
 set boxwidth 0.6
@@ -138,7 +138,7 @@ foreach t [dict get $table time] en [dict get $table enable] valid [dict get $ta
 close $points
 gnuplot "$style
 set output '[file join $out startup_tt.png]'
-set title 'Start-up after EN at tt, schematic: $name'
+set title \"Start-up after EN at tt, schematic\\n$name\"
 set xlabel 'time (ns)'
 set ylabel 'V'
 set key bottom right

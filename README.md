@@ -44,56 +44,60 @@ their 50 % crossing at the pins.
 
 ## Results
 
-Schematic figures (the drawn core is not yet in the sign-off configuration), from the
-clean-clone CI run (`make test`, `signoff run signoff/tdc.toml`) of 2026-12-22 at commit
-1c1265c, ngspice 45 on sky130A, with trapezoidal integration and a 12.5 ps step cap; the
-run at commit 263c950 repeated the convert, settle and start-up figures at tt, ss_cold,
-ff_hot and seed 5, where they were compared, and gave cp_buffer's at every corner.
-Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the mismatch
-column is five fixed seeds at tt. Rows that miss their limit are listed in
-`signoff/pending` with their figure.
+Schematic figures (the drawn core is not yet in the sign-off configuration), ngspice 45 on
+sky130A with trapezoidal integration and a 12.5 ps step cap. Rows marked A are from the
+clean-clone CI run (`make test`, `signoff run signoff/tdc.toml`) of 2026-12-23 at commit
+2242f39, which took 109.8 minutes on eight cores. In that run the convert and model
+benches stopped at seeds 2 and 5 on the frame start of their model block run (mended
+since, `doc/design_notes.rst`, 'Timed model'), so their mismatch figures are from the
+earlier run. Rows marked B are from the clean-clone CI run of 2026-12-22 at commit
+1c1265c: run A printed them too, but its records were removed before those figures
+were copied. Corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the mismatch column is five fixed
+seeds at tt. Rows that miss their limit are listed in `signoff/pending` with their figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch (5 seeds) | Source |
 |---|---|---|---|---|---|---|
-| codes at the 64 centres | 64 | 64 | 57 | 64 | 64 at every seed | schematic |
-| re-injection step | at most 78 ps | 80.2 ps | 34.1 ps | 178.2 ps | 54.5 to 96.7 ps | schematic |
-| settle cycles from 30 mV | at most 30 | 18 | 31 (not settled) | 15 | 12 to 22 | schematic |
-| sign changes while settling | at most 1 | 9 | 1 | 3 | 3 to 11 | schematic |
-| loop gain a (project row, 0.15 to 0.6) | | 0.160 to 0.312 | 0.045 to 0.071 | 0.319 to 0.420 | 0.108 to 0.360 | schematic |
-| power, converting every period | at most 1.0 mW | 0.718 mW | 0.557 mW | 1.0315 mW | 0.715 to 0.737 mW | schematic |
-| code latency (project row) | at most 10 ns | 8.86 ns | 9.16 ns | 8.69 ns | 8.84 to 8.88 ns | schematic |
-| select margins, rise / fall (project rows) | at least 50 ps | 133.9 / 182.2 ps | -13.4 / 8.1 ps | 138.6 / 281.4 ps | 116.1 to 139.1 / 155.8 to 193.4 ps | schematic |
-| lock search against the settled loop (project row) | within 3 mV | -0.76 mV | -2.70 mV | -1.34 mV | -1.06 to 3.97 mV | schematic |
-| enable to first valid code | at most 2000 ns | 1056.5 ns | none in the 1.42 us window | 1046.2 ns | 1056.5 to 1097.1 ns | schematic |
-| wrong codes with VALID high after enable (project row) | 0 | 0 | 17 | 0 | 0 to 1 | schematic |
-| EN cycled with RST_N high, wrong valid codes (project row, tt) | 0 | 0 (first codes 1046.5 ns with REF low, 1086.8 ns with REF high) | | | | schematic |
-| bias settling from EN and from a supply ramp | at most 1000 ns | 165.5 ns | 192.1 ns | 801.2 ns | 164.0 to 188.8 ns | schematic |
-| final bias current (project row, 2.5 to 10 uA) | | 4.88 uA | 3.80 uA | 6.95 uA | 4.65 to 5.07 uA | schematic |
-| pump buffer phase margin | at least 60 degrees | 87.5 degrees | 89.0 degrees | 86.3 degrees | | schematic, cp_buffer run (below) |
-| pump buffer tracking (project row) | at most 10 mV | 21.4 mV | 18.3 mV | 35.0 mV | | schematic, cp_buffer run (below) |
-| pump source to sink ratio (project rows, 0.95 to 1.05) | | 0.965 to 1.004 | 0.966 to 0.999 | 0.924 to 0.992 | | schematic |
-| pump UP and DN overlap (project row) | at most 150 ps | 193.9 ps | 308.8 ps | 134.4 ps | | schematic |
-| free ring at 0.4 V / VDD - 0.4 V / VDD (project rows) | at most 320 / at least 500 / below 800 MHz | 150.7 / 602.0 / 604.9 MHz | 101.4 / 422.7 / 425.3 MHz | 243.6 / 768.7 / 771.5 MHz | | schematic |
-| locked VCTRL from the nearer rail (project row) | at least 0.4 V | 0.713 V | 0.640 V | 0.586 V | | schematic |
-| supply current with EN low (ff_hot) | at most 2 uA | | | 0.19 uA | | schematic |
-| DNL of the timed model | at most 0.5 LSB | 0.125 LSB | 0.063 LSB | 0.125 LSB | | model, work runs of the model bench of 2026-12-23 |
-| INL of the timed model | at most 1 LSB | 0.178 LSB | 0.120 LSB | 0.146 LSB | | model, same runs |
-| model against transistors at the 64 centres | 64 | see the CI run | | | | model and schematic |
-| jitter (stretch), estimate from .noise | at most 0.05 LSB | 0.040 LSB | 0.014 LSB | 0.094 LSB | | schematic, work runs of the jitter bench of 2026-12-23 |
-| logic bench failures (model, Liberty delays) | 0 | 0 | | | | model and logic, listed misses in `benches/logic.tcl` |
-| reset test, unknown outputs | 0 | 0 | | | | logic |
+| codes at the 64 centres | 64 | 64 | 57 | 64 | 64 at every seed (B) | schematic, A |
+| re-injection step | at most 78 ps | 80.2 ps | 34.1 ps | 154.2 ps | 54.5 to 96.7 ps (B) | schematic, A |
+| settle cycles from 30 mV | at most 30 | 18 | 31 (not settled) | 15 | 12 to 22 (B) | schematic, A |
+| sign changes while settling | at most 1 | 9 | 1 | 3 | 3 to 11 | schematic, A |
+| loop gain a, lowest (project row, 0.15 to 0.6) | | 0.160 | 0.045 | 0.255 | | schematic, A |
+| power, converting every period | at most 1.0 mW | 0.718 mW | 0.557 mW | 1.0315 mW | 0.715 to 0.737 mW | schematic, tt from A, the rest B |
+| code latency (project row) | at most 10 ns | 8.86 ns | 9.16 ns | 8.69 ns | 8.84 to 8.88 ns (B) | schematic, A |
+| select margins, rise / fall (project rows) | at least 50 ps | 133.9 / 182.2 ps | -13.4 / 8.1 ps | 159.9 / 281.4 ps | 116.1 to 139.1 / 155.8 to 193.4 ps (B) | schematic, A |
+| lock search against the settled loop (project row) | within 3 mV | -0.76 mV | -2.70 mV | -0.53 mV | -1.06 to 3.97 mV (B) | schematic, A |
+| settle's starts from the settled voltage, above / below (project rows) | 27 to 33 mV | 29.2 / -30.8 mV | 24.7 / -44.0 mV | 29.6 / -30.4 mV | 28.9 to 30.2 / -31.0 to -29.8 mV | schematic, A |
+| enable to first valid code | at most 2000 ns | 1056.5 ns | none in the 1.42 us window | 1046.2 ns | 1056.5 to 1097.1 ns | schematic, A |
+| wrong codes with VALID high after enable (project row) | 0 | 0 | 17 | 0 | 0 to 1 (B) | schematic, A |
+| EN cycled with RST_N high, wrong valid codes (project row, tt) | 0 | 0 (first codes 1046.5 ns with REF low, 1086.8 ns with REF high) | | | | schematic, A |
+| bias settling from EN and from a supply ramp | at most 1000 ns | 165.5 ns | 192.1 ns | 801.2 ns | 164.0 to 188.8 ns | schematic, B |
+| final bias current (project row, 2.5 to 10 uA) | | 4.88 uA | 3.80 uA | 6.95 uA | 4.65 to 5.07 uA | schematic, B |
+| pump buffer phase margin | at least 60 degrees | 87.5 degrees | 89.0 degrees | 86.3 degrees | | schematic, B |
+| pump buffer tracking (project row) | at most 10 mV | 21.4 mV | 18.3 mV | 35.0 mV | | schematic, A |
+| pump source to sink ratio, lowest (project row, at least 0.95) | | 0.965 | 0.966 | 0.924 | | schematic, A |
+| pump UP and DN overlap (project row) | at most 150 ps | 193.9 ps | 308.8 ps | 134.4 ps | | schematic, A |
+| free ring at VDD - 0.4 V (project row) | at least 500 MHz | 602.0 MHz | 422.7 MHz | 768.7 MHz | | schematic, A |
+| free ring at 0.4 V / at VDD (project rows) | at most 320 / below 800 MHz | 150.7 / 604.9 MHz | 101.4 / 425.3 MHz | 243.6 / 771.5 MHz | | schematic, B |
+| locked VCTRL from the nearer rail (project row) | at least 0.4 V | 0.713 V | 0.640 V | 0.586 V | | schematic, B |
+| supply current with EN low (ff_hot) | at most 2 uA | | | 0.19 uA | | schematic, B |
+| DNL of the timed model | at most 0.5 LSB | 0.125 LSB | 0.063 LSB | 0.125 LSB | | model, A |
+| INL of the timed model | at most 1 LSB | 0.180 LSB | 0.117 LSB | 0.146 LSB | | model, A |
+| model against transistors at the 64 centres | 64 | 64 | 57 | 39 | | model and schematic, A |
+| jitter (stretch), estimate from .noise | at most 0.05 LSB | 0.040 LSB | 0.014 LSB | 0.094 LSB | | schematic, A |
+| logic bench failures (model, Liberty delays) | 0 | 0 | | | | model and logic, A; listed misses in `benches/logic.tcl` |
+| reset test, unknown outputs | 0 | 0 | | | | logic, A |
 | routed logic, worst setup / hold slack (5 % derate) | at least 0 ns | -0.639 / 0.114 ns (slow and fast Liberty corners) | | | | OpenROAD flow of 2026-12-23 03:47 UTC (`tclsh scripts/flow.tcl`) |
-| routed logic, route violations | 0 | 0 | | | | OpenROAD flow |
-| extracted ring core at VCTRL = VDD - 0.4 V (`signoff/mdll_core.toml`) | at least 500 MHz | 200.9 MHz | 139.5 MHz | 260.0 MHz | | extracted core, `signoff run signoff/mdll_core.toml` of 2026-12-23 |
+| routed logic, route violations | 0 | 0 | | | | OpenROAD flow of 2026-12-23 03:47 UTC |
+| extracted ring core at VCTRL = VDD - 0.4 V (`signoff/mdll_core.toml`) | at least 500 MHz | 200.9 MHz | 139.5 MHz | 260.0 MHz | | extracted core, A |
 
 The power row is set at tt alone, and the power-down row at ff_hot alone; the other
-corners are printed for information. In that CI run cp_buffer's transient stopped with
-'timestep too small' at ff_hot under trapezoidal integration; its transient now runs with
-gear, and its two rows are from `signoff sim signoff/tdc.toml cp_buffer` at the three
-corners on 2026-12-22 with that change. The first cut's figures before the change of
-integration (gear with a 20 ps cap, which made the re-injection steps 15 ps to 23 ps more
-negative) are in the history of this file; `doc/design_notes.rst` ('Integration error in
-the re-injection step') compares the settings.
+corners are printed for information. The ff_hot figures of the convert bench moved
+between the two runs (re-injection step 178.2 ps to 154.2 ps, lowest loop gain 0.319 to
+0.255) because the lock search now makes three closed-loop passes. The planted faults
+bias_no_startup (bias_start) and coarse_split (logic) are caught in run A; the model
+fault is listed (`fault_circuit_model`). `doc/design_notes.rst` ('Integration error in
+the re-injection step') compares the integration settings.
 
 ## Commands
 
@@ -131,31 +135,31 @@ by the Tcl post scripts in `benches/post/` with the tested procedures of
 
 | Bench | What it runs | Figures | Simulated time | ngspice analysis time of one job, tt / ss_cold |
 |---|---|---|---|---|
-| restart | at tt, EN cycled with RST_N held high, rising once with REF low and once with REF high, a stop in every frame | valid_wrong, first codes | 2.43 us | 23.6 min, then 3.1 min of post / not run |
-| startup | EN and RST_N rising with REF high, a stop in every frame, 1.42 us window | first_code_ns, bias_ns, valid_wrong | 1.47 us | 18.0 / 18.1 min |
-| settle | lock search, then 30 frames from 30 mV above and from 30 mV below the locked VCTRL, a stop in every frame, the two starts side by side | cycles, sign_changes, start_above_mv, start_below_mv, a, a_max | about 1.7 us | 46.5 / 44.5 min (about half of it CPU, see below) |
-| convert | lock search, 4 frames from the locked VCTRL, then one stop at each code centre, k = 33 n mod 64, two stops a frame, codes read 10 ns after each stop | codes_right, reinjection_step_ps, power_mw, code_latency_ns, lock_error_mv, select margins, phase steps | about 1.13 us | 13.9 / 13.6 min |
+| restart | at tt, EN cycled with RST_N held high, rising once with REF low and once with REF high, a stop in every frame | valid_wrong, first codes | 2.43 us | 23.6 min (B) / not run |
+| startup | EN and RST_N rising with REF high, a stop in every frame, 1.42 us window | first_code_ns, bias_ns, valid_wrong | 1.47 us | 24.3 / 24.1 min |
+| settle | lock search, then 30 frames from 30 mV above and from 30 mV below the locked VCTRL, a stop in every frame, the two starts side by side | cycles, sign_changes, start_above_mv, start_below_mv, a, a_max | about 1.7 us | 28.6 / 28.0 min (both starts) |
+| convert | lock search, 4 frames from the locked VCTRL, then one stop at each code centre, k = 33 n mod 64, two stops a frame, codes read 10 ns after each stop | codes_right, reinjection_step_ps, power_mw, code_latency_ns, lock_error_mv, select margins, phase steps | about 1.13 us | 19.3 / 19.8 min (with the model block runs) |
 | bias_start | bias with its loads, from EN rising and from a supply ramp | settle_ns, bias_ua | 12.6 us of a small circuit | under 1 s / under 1 s |
-| cp_buffer | the pump's unity-gain buffer, loop broken in .ac, and its tracking with vtoi's currents switching | phase_margin_deg, tracking_mv | 3 x 100 ns | 9 / 10 s |
-| pump | the charge pump's source and sink over VCTRL, and UP and DN overlap | ratio_min, ratio_max, overlap_ps | short | 10 / 10 s |
-| ring_range | open-loop ring at the pump's lowest and highest VCTRL and at VDD, and the lock bracketed twice | f_low_mhz, f_high_mhz, f_vdd_mhz, vlock_headroom_v | 9 runs of 45 ns to 90 ns | 2.5 / 2.2 min (seven runs) |
-| powerdown | EN low with REF and STOP running, at ff_hot | idd_ua | 225 ns | 1.1 min at ff_hot |
-| model | lock search, then the block runs (the last closed-loop pass for the stage delays, the step and the logic clocks, and the arbiter search through the stop path), then the timed model swept 16 points to an LSB | dnl_lsb, inl_lsb, offset_lsb | lock search and 12 arbiter runs of 10 ns | about 7.5 min a job (ss_cold work run, analysis time) |
-| jitter | lock search, then one stage's .noise at its switching point over the ring node's slew, 64 transitions | rms_lsb, stage_jitter_fs, poly_share_pct, bias_share_pct, rms_bound_lsb | 3 to 5 runs of 45 ns, DC sweeps, two noise sweeps | 67 s / 73 s |
+| cp_buffer | the pump's unity-gain buffer, loop broken in .ac, and its tracking with vtoi's currents switching | phase_margin_deg, tracking_mv | 3 x 100 ns | 6 / 6 s |
+| pump | the charge pump's source and sink over VCTRL, and UP and DN overlap | ratio_min, ratio_max, overlap_ps | short | 6 / 6 s |
+| ring_range | open-loop ring at the pump's lowest and highest VCTRL and at VDD, and the lock bracketed twice | f_low_mhz, f_high_mhz, f_vdd_mhz, vlock_headroom_v | 9 runs of 45 ns to 90 ns | 2.8 / 2.7 min |
+| powerdown | EN low with REF and STOP running, at ff_hot | idd_ua | 225 ns | 1.5 min at ff_hot |
+| model | lock search, then the block runs (the last closed-loop pass for the stage delays, the step and the logic clocks, and the arbiter search through the stop path), then the timed model swept 16 points to an LSB | dnl_lsb, inl_lsb, offset_lsb | lock search and 12 arbiter runs of 10 ns | 5.5 / 5.2 min |
+| jitter | lock search, then one stage's .noise at its switching point over the ring node's slew, 64 transitions | rms_lsb, stage_jitter_fs, poly_share_pct, bias_share_pct, rms_bound_lsb | 3 to 5 runs of 45 ns, DC sweeps, two noise sweeps | 1.4 / 1.8 min |
 | logic | the real-number model and the logic in Icarus, 14 delay cases, 538 stops each | failures, latency_ns | 11 us a case | about 12 s for all cases |
 | logic_reset | reset with the other pins unknown, released from EN and from RST_N, slow and fast | unknown_outputs | 1.2 us a run | under 1 s |
 | flow | `rtl/tdc_logic.sv` through the stock OpenROAD flow on sky130hd, then OpenSTA at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, derate_pct, route_violations | | about 2.5 CPU min |
 | core_ring (`signoff/mdll_core.toml`) | the extracted core running free at VCTRL = VDD - 0.4 V with vtoi, bias, the idle pump and the arbiters | f_high_mhz, step_spread_ps | 45 ns | seconds |
 
-Times are the 'Total analysis time' that every deck prints (`rusage time`) in the
-clean-clone CI run of 2026-12-22 at commit 263c950, which took 88.8 minutes on eight cores
-and 493 CPU minutes in all, over the budget of 240 (signoff_runtime in `signoff/pending`).
-ngspice's figure follows elapsed time: settle's two starts, run side by side as sixteen
-processes on eight cores, add up to about twice the job's wall time, so about half of
-settle's figure is CPU time; with eight runs on eight cores the other figures stand for
-CPU time. Other runs shared the machine during part of that CI run. The converter benches cost about 0.7 s of CPU a
-simulated ns (923 devices, trapezoidal integration with a 12.5 ps step cap). The
-ring_range deck has since gained its second bracket (two runs of 45 ns).
+Times are the sum, over a job's ngspice runs, of the 'Total analysis time' that each run
+prints (`rusage time`) in the clean-clone CI run of 2026-12-23 at commit 2242f39 (A),
+which took 109.8 minutes on eight cores and about 570 CPU minutes by these figures, over
+the budget of 240 (signoff_runtime in `signoff/pending`). ngspice's figure follows elapsed
+time, and the settle jobs run their two starts side by side, so with sixteen processes on
+eight cores the figures of that phase overstate CPU time by up to a half. The restart
+figure is from run B, because run A's restart was still running when its figures were
+read. The converter benches cost about 0.7 s of CPU a simulated ns at eight processes on
+eight cores (923 devices, trapezoidal integration with a 12.5 ps step cap).
 
 ## Documents
 
