@@ -96,7 +96,8 @@ Performance
 
 Figures are from the clean-clone sign-off run of 2026-12-23 at commit 2242f39 (``make
 test``, ngspice 45, trapezoidal integration with a 12.5 ps step cap), except those marked
-(B), which are from the run of 2026-12-22 at commit 1c1265c. The analog blocks are
+(B), which are from the run of 2026-12-22 at commit 1c1265c, and the mismatch figures
+marked (C), from the run of 2026-12-23 at commit 174165a. The analog blocks are
 transistors and the ring core is its schematic with estimated wire loads; the extracted
 core is not yet in the converter's sign-off (see Known limits). Corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the mismatch column is five fixed
@@ -122,14 +123,14 @@ setup at the slow Liberty corner (see Known limits).
      - 64
      - 57
      - 64
-     - 64 at every seed (B)
+     - 59 to 64 (C)
      - schematic
    * - Re-injection step
      - 78 ps
      - 80.2 ps
      - 34.1 ps
      - 154.2 ps
-     - 54.5 to 96.7 ps (B)
+     - 54.5 to 284.4 ps (C)
      - schematic
    * - Cycles to settle from 30 mV
      - 30
@@ -171,7 +172,7 @@ setup at the slow Liberty corner (see Known limits).
      - 0.718 mW
      - 0.557 mW (B)
      - 1.032 mW (B)
-     - 0.715 to 0.737 mW (B)
+     - 0.716 to 0.737 mW (C)
      - schematic
    * - Supply current, EN low
      - 2 uA at ff_hot
@@ -185,7 +186,7 @@ setup at the slow Liberty corner (see Known limits).
      - 8.86 ns
      - 9.16 ns
      - 8.69 ns
-     - 8.84 to 8.88 ns (B)
+     - 8.84 to 8.88 ns (C)
      - schematic
    * - DNL
      - 0.5 LSB
@@ -206,7 +207,7 @@ setup at the slow Liberty corner (see Known limits).
      - 64
      - 57
      - 39
-     -
+     - 1 to 64 (C)
      - model and schematic
    * - Jitter, estimate from .noise (stretch)
      - 0.05 LSB

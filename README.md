@@ -50,7 +50,8 @@ clean-clone CI run (`make test`, `signoff run signoff/tdc.toml`) of 2026-12-23 a
 2242f39, which took 109.8 minutes on eight cores. In that run the convert and model
 benches stopped at seeds 2 and 5 on the frame start of their model block run (mended
 since, `doc/design_notes.rst`, 'Timed model'), so their mismatch figures are from the
-earlier run. Rows marked B are from the clean-clone CI run of 2026-12-22 at commit
+earlier run; the mismatch figures marked C are from the clean-clone CI run at commit
+174165a, where those benches ran at every seed. Rows marked B are from the clean-clone CI run of 2026-12-22 at commit
 1c1265c: run A printed them too, but its records were removed before those figures
 were copied. Corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the mismatch column is five fixed
@@ -58,15 +59,15 @@ seeds at tt. Rows that miss their limit are listed in `signoff/pending` with the
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch (5 seeds) | Source |
 |---|---|---|---|---|---|---|
-| codes at the 64 centres | 64 | 64 | 57 | 64 | 64 at every seed (B) | schematic, A |
-| re-injection step | at most 78 ps | 80.2 ps | 34.1 ps | 154.2 ps | 54.5 to 96.7 ps (B) | schematic, A |
+| codes at the 64 centres | 64 | 64 | 57 | 64 | 64, 64, 64, 64, 59 (C) | schematic, A |
+| re-injection step | at most 78 ps | 80.2 ps | 34.1 ps | 154.2 ps | 54.5, 96.7, 76.9, 71.0, 284.4 ps (C) | schematic, A |
 | settle cycles from 30 mV | at most 30 | 18 | 31 (not settled) | 15 | 12 to 22 (B) | schematic, A |
 | sign changes while settling | at most 1 | 9 | 1 | 3 | 3 to 11 | schematic, A |
 | loop gain a, lowest (project row, 0.15 to 0.6) | | 0.160 | 0.045 | 0.255 | | schematic, A |
-| power, converting every period | at most 1.0 mW | 0.718 mW | 0.557 mW | 1.0315 mW | 0.715 to 0.737 mW | schematic, tt from A, the rest B |
-| code latency (project row) | at most 10 ns | 8.86 ns | 9.16 ns | 8.69 ns | 8.84 to 8.88 ns (B) | schematic, A |
-| select margins, rise / fall (project rows) | at least 50 ps | 133.9 / 182.2 ps | -13.4 / 8.1 ps | 159.9 / 281.4 ps | 116.1 to 139.1 / 155.8 to 193.4 ps (B) | schematic, A |
-| lock search against the settled loop (project row) | within 3 mV | -0.76 mV | -2.70 mV | -0.53 mV | -1.06 to 3.97 mV (B) | schematic, A |
+| power, converting every period | at most 1.0 mW | 0.718 mW | 0.557 mW | 1.0315 mW | 0.716 to 0.737 mW (C) | schematic, tt from A, the rest B |
+| code latency (project row) | at most 10 ns | 8.86 ns | 9.16 ns | 8.69 ns | 8.84 to 8.88 ns (C) | schematic, A |
+| select margins, rise / fall (project rows) | at least 50 ps | 133.9 / 182.2 ps | -13.4 / 8.1 ps | 159.9 / 281.4 ps | -36.0 (seed 5) and 116.1 to 136.9 / 155.9 to 193.4 ps (C) | schematic, A |
+| lock search against the settled loop (project row) | within 3 mV | -0.76 mV | -2.70 mV | -0.53 mV | -1.06 to -0.64 mV (C) | schematic, A |
 | settle's starts from the settled voltage, above / below (project rows) | 27 to 33 mV | 29.2 / -30.8 mV | 24.7 / -44.0 mV | 29.6 / -30.4 mV | 28.9 to 30.2 / -31.0 to -29.8 mV | schematic, A |
 | enable to first valid code | at most 2000 ns | 1056.5 ns | none in the 1.42 us window | 1046.2 ns | 1056.5 to 1097.1 ns | schematic, A |
 | wrong codes with VALID high after enable (project row) | 0 | 0 | 17 | 0 | 0 to 1 (B) | schematic, A |
@@ -83,7 +84,7 @@ seeds at tt. Rows that miss their limit are listed in `signoff/pending` with the
 | supply current with EN low (ff_hot) | at most 2 uA | | | 0.19 uA | | schematic, B |
 | DNL of the timed model | at most 0.5 LSB | 0.125 LSB | 0.063 LSB | 0.125 LSB | | model, A |
 | INL of the timed model | at most 1 LSB | 0.180 LSB | 0.117 LSB | 0.146 LSB | | model, A |
-| model against transistors at the 64 centres | 64 | 64 | 57 | 39 | | model and schematic, A |
+| model against transistors at the 64 centres | 64 | 64 | 57 | 39 | 64, 64, 64, 64, 1 (C) | model and schematic, A |
 | jitter (stretch), estimate from .noise | at most 0.05 LSB | 0.040 LSB | 0.014 LSB | 0.094 LSB | | schematic, A |
 | logic bench failures (model, Liberty delays) | 0 | 0 | | | | model and logic, A; listed misses in `benches/logic.tcl` |
 | reset test, unknown outputs | 0 | 0 | | | | logic, A |
