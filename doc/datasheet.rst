@@ -273,3 +273,5 @@ Every row that is not yet met is listed, with its best figure and its reason, in
   at ff_hot, where its transfer sits about half an LSB late, so the centres lie near its
   code edges; at ss_cold it shows none of the transistors' seven select misses.
 - The jitter estimate at ff_hot is 0.094 LSB against the 0.05 LSB stretch goal.
+- At mismatch seed 5 the select's rise margin falls to -36 ps and 59 of the 64 codes are
+  right.

@@ -508,6 +508,15 @@ from that run's own records, the lock search's last frames give the same paramet
 tt and ff_hot as before and a full set at seeds 2 and 5. The benches themselves were not
 rerun at those seeds after the change.
 
+**Seed 5 misses codes after the third lock pass.** In the clean-clone CI run at commit
+174165a the convert bench at seed 5 read 59 of 64 codes (0:62, 33:32, 2:1, 35:34, 39:40),
+with a select rise margin of -36.0 ps and a re-injection step of 284.4 ps, where the run
+at 1c1265c with two lock passes gave 64 codes and 90.8 ps. The third pass moved VCTRL from
+0.6317 V to 0.6401 V and its last frames still drifted by 3 mV, so the block run's
+crossing 0 moved by about 180 ps over the three frames that the model takes, and the
+model agreed at one centre. The convert run itself ended 0.76 mV from its settled
+voltage. The cause of the select margin at this seed is not found yet.
+
 **A planted fault must move the model, and none does yet.** A first patch wrote phase 5's
 tap buffer out device by device with a wider first stage. With only the n device tenfold
 (4.2 um) the model's DNL at tt rose from 0.125 LSB to 0.44 LSB, inside the 0.5 LSB limit;
