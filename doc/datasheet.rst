@@ -137,7 +137,7 @@ setup at the slow Liberty corner (see Known limits).
      - 18
      - 31
      - 15
-     - 12 to 22 (B)
+     - 12 to 22 (C)
      - schematic
    * - Sign changes while settling
      - 1

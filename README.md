@@ -61,7 +61,7 @@ seeds at tt. Rows that miss their limit are listed in `signoff/pending` with the
 |---|---|---|---|---|---|---|
 | codes at the 64 centres | 64 | 64 | 57 | 64 | 64, 64, 64, 64, 59 (C) | schematic, A |
 | re-injection step | at most 78 ps | 80.2 ps | 34.1 ps | 154.2 ps | 54.5, 96.7, 76.9, 71.0, 284.4 ps (C) | schematic, A |
-| settle cycles from 30 mV | at most 30 | 18 | 31 (not settled) | 15 | 12 to 22 (B) | schematic, A |
+| settle cycles from 30 mV | at most 30 | 18 | 31 (not settled) | 15 | 12 to 22 (C) | schematic, A |
 | sign changes while settling | at most 1 | 9 | 1 | 3 | 3 to 11 | schematic, A |
 | loop gain a, lowest (project row, 0.15 to 0.6) | | 0.160 | 0.045 | 0.255 | | schematic, A |
 | power, converting every period | at most 1.0 mW | 0.718 mW | 0.557 mW | 1.0315 mW | 0.716 to 0.737 mW (C) | schematic, tt from A, the rest B |
@@ -70,7 +70,7 @@ seeds at tt. Rows that miss their limit are listed in `signoff/pending` with the
 | lock search against the settled loop (project row) | within 3 mV | -0.76 mV | -2.70 mV | -0.53 mV | -1.06 to -0.64 mV (C) | schematic, A |
 | settle's starts from the settled voltage, above / below (project rows) | 27 to 33 mV | 29.2 / -30.8 mV | 24.7 / -44.0 mV | 29.6 / -30.4 mV | 28.9 to 30.2 / -31.0 to -29.8 mV | schematic, A |
 | enable to first valid code | at most 2000 ns | 1056.5 ns | none in the 1.42 us window | 1046.2 ns | 1056.5 to 1097.1 ns | schematic, A |
-| wrong codes with VALID high after enable (project row) | 0 | 0 | 17 | 0 | 0 to 1 (B) | schematic, A |
+| wrong codes with VALID high after enable (project row) | 0 | 0 | 17 | 0 | 0 to 1 (C) | schematic, A |
 | EN cycled with RST_N high, wrong valid codes (project row, tt) | 0 | 0 (first codes 1046.5 ns with REF low, 1086.8 ns with REF high) | | | | schematic, A |
 | bias settling from EN and from a supply ramp | at most 1000 ns | 165.5 ns | 192.1 ns | 801.2 ns | 164.0 to 188.8 ns | schematic, B |
 | final bias current (project row, 2.5 to 10 uA) | | 4.88 uA | 3.80 uA | 6.95 uA | 4.65 to 5.07 uA | schematic, B |
