@@ -811,17 +811,14 @@ proc meas::phase_crossings {t taps} {
 # within window of it. the ring's own phase 7 edge meets the reference at the mux, so it may come
 # on either side of the edge.
 proc meas::frame_starts {crossings edges window} {
+    set sevens [lmap item $crossings {
+        if {[lindex $item 1] != 7} continue
+        lindex $item 0
+    }]
     set starts {}
     foreach edge [numbers $edges "reference edges"] {
-        set best ""
-        foreach item $crossings {
-            lassign $item time phase
-            if {$phase != 7 || abs($time - $edge) > $window} continue
-            if {$best eq "" || abs($time - $edge) < abs($best - $edge)} {
-                set best $time
-            }
-        }
-        if {$best eq ""} {
+        set best [expr {[llength $sevens] ? [nearest $sevens $edge] : ""}]
+        if {$best eq "" || abs($best - $edge) > $window} {
             error "no phase 7 crossing within $window of the reference edge at $edge"
         }
         lappend starts [expr {$best - $window * 1e-6}]
@@ -829,7 +826,7 @@ proc meas::frame_starts {crossings edges window} {
     return $starts
 }
 
-# crossings 0 to 64 of the frame that each start opens (the reference edge at the mux): crossing
+# crossings 0 to 64 of the frame that each start opens (from frame_starts): crossing
 # 0 is the first crossing after the start, where phase 7 rises, crossing m is phase (m + 7) mod 8,
 # and crossing 64 is the next frame's crossing 0
 proc meas::frame_crossings {crossings starts} {
