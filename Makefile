@@ -2,8 +2,9 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 
 RTL := rtl/tdc_logic.sv rtl/tdc_cosim.sv
-STIMULUS := $(foreach bench,convert settle startup restart,benches/include/$(bench)_stop.inc) \
-    benches/include/startup_enable.inc benches/include/startup_reset.inc benches/include/restart_enable.inc
+STIMULUS := $(foreach bench,convert settle startup restart_ref_low restart_ref_high,benches/include/$(bench)_stop.inc) \
+    benches/include/startup_enable.inc benches/include/startup_reset.inc \
+    benches/include/restart_ref_low_enable.inc benches/include/restart_ref_high_enable.inc
 
 .PHONY: all logic stimulus test unit signoff pending convert cell1 crossings integration layout flow plots clean
 

@@ -1,26 +1,14 @@
 #!/usr/bin/env tclsh
-package require Tcl 8.6
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
-source scripts/model.tcl
+cd [file dirname [file dirname [file normalize [info script]]]]
+source scripts/logic_bench.tcl
 
-if {[info exists env(SIGNOFF_DIR)]} {
-    set folder [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set folder [file normalize build/model/logic]
-}
-file mkdir $folder
+set folder [logic_bench::folder logic]
 set nominal [model::read_parameters tests/cases/model_nominal.txt]
 
-# register delays in ps: clock to Q, and internal registers with the setup (slow) or less the
-# hold (fast) of the register that samples them
-# sky130_fd_sc_hd Liberty tables read at 0.1 ns clock and data slew and 5 fF on Q, the worse of
-# dfxtp_1 and dfrtp_1: ss_100C_1v60 dfrtp_1 CLK to Q falling 771.1 and setup of D falling 281.1;
-# ff_n40C_1v95 dfxtp_1 CLK to Q falling 209.4 and hold of D rising -20.5
-set corners [dict create \
-    typical [list [dict get $nominal output_delay_ps] [dict get $nominal internal_delay_ps]] \
-    slow {771.1 1052.2} \
-    fast {209.4 229.9}]
+# register delays in ps, the model's own at the typical corner
+set corners [dict merge \
+    [dict create typical [list [dict get $nominal output_delay_ps] [dict get $nominal internal_delay_ps]]] \
+    $logic_bench::register_delays]
 
 # name, corner, then the trees of ck_a, ck_b, the stop clock and ref_ck in ns, added to the
 # model's nominal paths
@@ -58,14 +46,8 @@ set late_listed {slow}
 
 proc build_corner {corner output internal} {
     global folder
-    set image [file join $folder logic_tb_$corner.vvp]
-    if {[catch {exec iverilog -g2012 -DTDC_LOGIC_TIMED -s logic_tb \
-            -Plogic_tb.OUTPUT_DELAY_PS=$output -Plogic_tb.INTERNAL_DELAY_PS=$internal -o $image \
-            rtl/tdc_logic.sv rtl/tdc_cosim.sv model/tdc_model.sv benches/logic/logic_tb.sv 2>@1} message]} {
-        puts "$corner: build failed: $message"
-        return ""
-    }
-    return $image
+    return [logic_bench::build $corner logic_tb benches/logic/logic_tb.sv \
+        [file join $folder logic_tb_$corner.vvp] [list OUTPUT_DELAY_PS=$output INTERNAL_DELAY_PS=$internal]]
 }
 
 # returns {failed late latency} or an empty list when the case did not run to its summary

@@ -1,20 +1,10 @@
 #!/usr/bin/env tclsh
-package require Tcl 8.6
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
-source scripts/model.tcl
+cd [file dirname [file dirname [file normalize [info script]]]]
+source scripts/logic_bench.tcl
 
-if {[info exists env(SIGNOFF_DIR)]} {
-    set folder [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set folder [file normalize build/model/logic_reset]
-}
-file mkdir $folder
+set folder [logic_bench::folder logic_reset]
 set nominal [model::read_parameters tests/cases/model_nominal.txt]
-
-# register delays in ps, as in benches/logic.tcl: sky130_fd_sc_hd ss_100C_1v60 dfrtp_1 and
-# ff_n40C_1v95 dfxtp_1 at 0.1 ns slew and 5 fF
-set corners {slow {771.1 1052.2} fast {209.4 229.9}}
+set corners $logic_bench::register_delays
 
 # returns the unknown outputs of one run, or an empty string when it did not run to its summary
 proc run {corner output internal release} {
@@ -24,12 +14,9 @@ proc run {corner output internal release} {
     dict set parameters output_delay_ps $output
     dict set parameters internal_delay_ps $internal
     set parameter_file [model::write_parameters [file join $folder $name.txt] $parameters]
-    set image [file join $folder $name.vvp]
-    if {[catch {exec iverilog -g2012 -DTDC_LOGIC_TIMED -s logic_reset_tb \
-            -Plogic_reset_tb.OUTPUT_DELAY_PS=$output -Plogic_reset_tb.INTERNAL_DELAY_PS=$internal \
-            -Plogic_reset_tb.RELEASE_FROM_EN=[expr {$release eq "en"}] -o $image \
-            rtl/tdc_logic.sv rtl/tdc_cosim.sv model/tdc_model.sv benches/logic/logic_reset_tb.sv 2>@1} message]} {
-        puts "$name: build failed: $message"
+    set image [logic_bench::build $name logic_reset_tb benches/logic/logic_reset_tb.sv [file join $folder $name.vvp] \
+        [list OUTPUT_DELAY_PS=$output INTERNAL_DELAY_PS=$internal RELEASE_FROM_EN=[expr {$release eq "en"}]]]
+    if {$image eq ""} {
         return ""
     }
     set status [catch {exec vvp -n $image +model_parameters=$parameter_file 2>@1} log]

@@ -517,7 +517,7 @@ crossing 0 moved by about 180 ps over the three frames that the model takes, and
 model agreed at one centre. The convert run itself ended 0.76 mV from its settled
 voltage. The cause of the select margin at this seed is not found yet.
 
-**A planted fault must move the model, and none does yet.** A first patch wrote phase 5's
+**A planted fault must move the model.** A first patch wrote phase 5's
 tap buffer out device by device with a wider first stage. With only the n device tenfold
 (4.2 um) the model's DNL at tt rose from 0.125 LSB to 0.44 LSB, inside the 0.5 LSB limit;
 with both devices tenfold the extra load on the ring node stopped the lock search at
@@ -530,8 +530,11 @@ fault check. At l=0.54 the DNL was 0.4375 LSB at tt and 0.5 LSB at ss_cold, insi
 limit (signoff sim of the model bench on a patched copy, 2026-12-23). Read again with the
 frame starts above, that run's records give tap 2 late by about 90 ps at ff_hot, 100 ps
 at tt and 150 ps at ss_cold, so a length near l=0.8 would move it late enough at every
-corner while keeping the order. That was not run, and the fault is listed
-(``fault_circuit_model``).
+corner while keeping the order. The typo l=0.8 for l=0.18 keeps tap 2 in its place and
+gives a DNL of 0.75 LSB at tt, 0.9375 LSB at ss_cold and 0.5625 LSB at ff_hot (signoff
+sim of the model bench on a patched copy, 2026-12-23), so it is the planted model fault
+``tests/faults/tap_buffer_typo.patch`` of ``signoff/tdc.toml``. Its ff_hot figure is
+one step of the 1/16 LSB sweep above the limit.
 
 Jitter and matching estimates
 -----------------------------
@@ -698,6 +701,21 @@ code.
    43 MB record in 3 min 19 s and now in 2.1 s, the convert post at tt took 48 s and now
    33 s, with the same figures (posts rerun on the records of the clean-clone run at
    commit 263c950).
+
+5. The restart run (2.43 us) is split into two benches, ``restart_ref_low`` (EN rising
+   once with REF low, 1.18 us) and ``restart_ref_high`` (EN on for ten frames with REF
+   low, off for three, on again with REF high, 1.47 us). signoff starts the benches of
+   project rows only after every job of the locked rows has started, so in the
+   clean-clone run at 174165a the restart started 80.6 minutes in and ran 22.3 minutes
+   alone at the end. The two halves run side by side there. With the rest of the machine
+   busy (signoff sim at tt, 2026-12-23) they took 14.0 and 17.7 minutes of analysis time
+   and gave the same figures as the single run: no wrong valid code, first codes
+   1046.5 ns after the enable with REF low and 1056.5 ns after the second enable with
+   REF high (1086.8 ns in the single run, where the loop had locked before EN fell). The
+   second start now follows a short first one, so the loop is powered down before it has
+   locked. Power-down resets the logic and sets the loop filter to its power-down level,
+   so the state at the second enable depends on the first start only through how far
+   those have settled within the three frames. That was not checked on its own.
 
 The model bench, the converter's block runs for the model (one run of the arbiter search
 in each convert and model job) and a third closed-loop pass where the second does not

@@ -10,28 +10,7 @@ module tdc_model_run #(
     localparam real STOP_WIDTH = 2.0 * NS;
     localparam int  HOLDOFF_FRAMES = 50;
 
-    logic       en;
-    logic       rst_n;
-    logic       ref_pin;
-    logic       stop_pin;
-    logic [5:0] code;
-    logic       valid;
-
-    tdc_model #(
-        .OUTPUT_DELAY_PS   (OUTPUT_DELAY_PS),
-        .INTERNAL_DELAY_PS (INTERNAL_DELAY_PS)
-    ) model (
-        .EN    (en),
-        .RST_N (rst_n),
-        .REF   (ref_pin),
-        .STOP  (stop_pin),
-        .CODE  (code),
-        .VALID (valid)
-    );
-
-    task automatic wait_until(input real t);
-        if (t > $realtime) #(t - $realtime);
-    endtask
+    `include "tdc_model_pins.svh"
 
     initial begin
         string stops_path;
@@ -68,15 +47,10 @@ module tdc_model_run #(
         ref_pin = 1'b0;
         stop_pin = 1'b0;
 
-        // reference rising at every multiple of the period; enable with it low, so the ring
+        // reference rising half a period into every period; enable with it low, so the ring
         // launches on its second rising edge
         fork
-            for (int n = 0; ; n++) begin
-                wait_until((n + 0.5) * period);
-                ref_pin = 1'b1;
-                wait_until((n + 1) * period);
-                ref_pin = 1'b0;
-            end
+            drive_reference(period, 0.5);
         join_none
         wait_until(period / 4.0);
         en = 1'b1;

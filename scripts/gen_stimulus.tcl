@@ -31,7 +31,8 @@ proc enable_pwl {intervals} {
 
 set include [file join $root benches include]
 foreach {name stops} [list convert [schedule::convert_stops] settle [schedule::settle_stops] \
-        startup [schedule::startup_stops] restart [schedule::restart_stops]] {
+        startup [schedule::startup_stops] restart_ref_low [schedule::restart_stops ref_low] \
+        restart_ref_high [schedule::restart_stops ref_high]] {
     write_source [file join $include ${name}_stop.inc] "vstop stop_source 0" [schedule::stop_pwl $stops]
 }
 
@@ -39,4 +40,7 @@ foreach {name stops} [list convert [schedule::convert_stops] settle [schedule::s
 set points [enable_pwl [list [list [schedule::startup_enable] {}]]]
 write_source [file join $include startup_enable.inc] "ven en 0" $points
 write_source [file join $include startup_reset.inc] "vrst rst_n 0" $points
-write_source [file join $include restart_enable.inc] "ven en 0" [enable_pwl [schedule::restart_enables]]
+foreach case {ref_low ref_high} {
+    write_source [file join $include restart_${case}_enable.inc] "ven en 0" \
+        [enable_pwl [schedule::restart_enables $case]]
+}

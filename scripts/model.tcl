@@ -8,6 +8,7 @@ namespace eval model {
         ck_a_ps 1 ck_b_ps 1 ref_logic_ps 1 output_delay_ps 1 internal_delay_ps 1
     }
     variable sources {rtl/tdc_logic.sv rtl/tdc_cosim.sv model/tdc_model.sv model/tdc_model_run.sv}
+    variable headers {model/tdc_model_pins.svh}
     variable read_delay_ps 10000.0
 }
 
@@ -130,6 +131,7 @@ proc model::place_stops {stops period} {
 proc model::build {folder output_delay internal_delay} {
     variable root
     variable sources
+    variable headers
     set image [file join $folder tdc_model_run.vvp]
     set stamp [file join $folder tdc_model_run.delays]
     set wanted "$output_delay $internal_delay"
@@ -138,7 +140,7 @@ proc model::build {folder output_delay internal_delay} {
         set built [string trim [read $file]]
         close $file
         set fresh [expr {$built eq $wanted}]
-        foreach source $sources {
+        foreach source [concat $sources $headers] {
             if {[file mtime [file join $root $source]] > [file mtime $image]} {
                 set fresh 0
             }
@@ -152,7 +154,7 @@ proc model::build {folder output_delay internal_delay} {
         lappend paths [file join $root $source]
     }
     file delete $image $stamp
-    if {[catch {exec iverilog -g2012 -DTDC_LOGIC_TIMED -s tdc_model_run \
+    if {[catch {exec iverilog -g2012 -DTDC_LOGIC_TIMED -I [file join $root model] -s tdc_model_run \
             -Ptdc_model_run.OUTPUT_DELAY_PS=$output_delay -Ptdc_model_run.INTERNAL_DELAY_PS=$internal_delay \
             -o $image {*}$paths 2>@1} message]} {
         error "model run: iverilog failed: $message"

@@ -116,32 +116,53 @@ proc schedule::startup_end {} {
     return [expr {[read_time {*}[lindex [startup_stops] end]] + 1e-9}]
 }
 
-# restart: enable cycled with reset held high, rising once with the reference low and once with
-# it high, a stop in every frame while enabled
+# restart, in two benches that run side by side: ref_low, enable rising once with the reference
+# low; ref_high, enable on for a few frames with the reference low, off, and on again with the
+# reference high; reset held high in both, a stop in every frame while enabled
 namespace eval schedule {
     variable restart_frames 58
+    variable restart_short_frames 10
     variable restart_off_frames 3
 }
 
-# enable intervals {on off}, the last one open
-proc schedule::restart_enables {} {
-    variable restart_frames
+proc schedule::restart_case {case} {
+    if {$case ni {ref_low ref_high}} {
+        error "unknown restart case '$case', expected ref_low or ref_high"
+    }
+}
+
+# frame of the second enable of ref_high
+proc schedule::restart_second {} {
+    variable restart_short_frames
     variable restart_off_frames
+    return [expr {1 + $restart_short_frames + $restart_off_frames}]
+}
+
+# enable intervals {on off}, the last one open
+proc schedule::restart_enables {case} {
+    variable restart_off_frames
+    restart_case $case
     set first_on [expr {[ref_middle 1] + 13e-9}]
-    set second [expr {1 + $restart_frames + $restart_off_frames}]
+    if {$case eq "ref_low"} {
+        return [list [list $first_on {}]]
+    }
+    set second [restart_second]
     set first_off [expr {[ref_middle [expr {$second - $restart_off_frames}]] + 13e-9}]
     set second_on [expr {[ref_middle $second] + 3e-9}]
     return [list [list $first_on $first_off] [list $second_on {}]]
 }
 
-proc schedule::restart_stops {} {
+proc schedule::restart_stops {case} {
     variable restart_frames
-    variable restart_off_frames
-    set second [expr {1 + $restart_frames + $restart_off_frames}]
-    return [concat [frame_stops 2 [expr {$restart_frames - 1}]] \
-        [frame_stops [expr {$second + 1}] $restart_frames]]
+    variable restart_short_frames
+    restart_case $case
+    if {$case eq "ref_low"} {
+        return [frame_stops 2 [expr {$restart_frames - 1}]]
+    }
+    return [concat [frame_stops 2 [expr {$restart_short_frames - 1}]] \
+        [frame_stops [expr {[restart_second] + 1}] $restart_frames]]
 }
 
-proc schedule::restart_end {} {
-    return [expr {[read_time {*}[lindex [restart_stops] end]] + 1e-9}]
+proc schedule::restart_end {case} {
+    return [expr {[read_time {*}[lindex [restart_stops $case] end]] + 1e-9}]
 }

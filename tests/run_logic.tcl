@@ -33,7 +33,7 @@ proc run_case {name corner tree_a tree_b tree_stop tree_ref} {
     set image build/logic/tdc_logic_tb_$name
     set parameters [list -Ptdc_logic_tb.CORNER=$corner -Ptdc_logic_tb.TREE_A=$tree_a \
         -Ptdc_logic_tb.TREE_B=$tree_b -Ptdc_logic_tb.TREE_STOP=$tree_stop -Ptdc_logic_tb.TREE_REF=$tree_ref]
-    if {[catch {exec iverilog -g2012 -DTDC_LOGIC_TIMED {*}$parameters -o $image \
+    if {[catch {exec iverilog -g2012 -DTDC_LOGIC_TIMED -I tests/logic {*}$parameters -o $image \
             rtl/tdc_logic.sv rtl/tdc_cosim.sv tests/logic/tdc_logic_tb.sv 2>@1} message]} {
         puts "$name: build failed: $message"
         return {0 1}

@@ -476,7 +476,8 @@ test schedule-4 {the code is read 10 ns after the stop, before the next one} -bo
 
 test schedule-5 {the enable benches run past their last read, and not much longer} -body {
     set result {}
-    foreach {deck end} [list startup [schedule::startup_end] restart [schedule::restart_end]] {
+    foreach {deck end} [list startup [schedule::startup_end] \
+            restart_ref_low [schedule::restart_end ref_low] restart_ref_high [schedule::restart_end ref_high]] {
         set channel [open [file join $here .. benches $deck.sp] r]
         regexp -line {^\.param tstop=([0-9.]+)u$} [read $channel] -> tstop
         close $channel
@@ -484,20 +485,147 @@ test schedule-5 {the enable benches run past their last read, and not much longe
         lappend result [expr {$tstop >= $end && $tstop < $end + 5e-9}]
     }
     set result
-} -result {1 1}
+} -result {1 1 1}
 
-test schedule-6 {restart stops lie inside their enable intervals} -body {
-    lassign [schedule::restart_enables] first second
-    set inside 1
-    foreach stop [schedule::restart_stops] {
-        set middle [schedule::stop_middle {*}$stop]
-        set read [schedule::read_time {*}$stop]
-        if {!(($middle > [lindex $first 0] && $read < [lindex $first 1]) || $middle > [lindex $second 0])} {
-            set inside 0
+test schedule-6 {restart stops lie inside their enable intervals, with the reference low at the first enable and high at the second} -body {
+    set result {}
+    foreach case {ref_low ref_high} {
+        set enables [schedule::restart_enables $case]
+        set inside 1
+        foreach stop [schedule::restart_stops $case] {
+            set middle [schedule::stop_middle {*}$stop]
+            set read [schedule::read_time {*}$stop]
+            set hits 0
+            foreach interval $enables {
+                lassign $interval on off
+                if {$middle > $on && ($off eq "" || $read < $off)} {
+                    incr hits
+                }
+            }
+            if {$hits != 1} {
+                set inside 0
+            }
+        }
+        set levels {}
+        foreach interval $enables {
+            set phase [expr {fmod([lindex $interval 0] - [schedule::ref_middle 0], 20e-9)}]
+            lappend levels [expr {$phase < 10e-9 ? "high" : "low"}]
+        }
+        lappend result $case $inside $levels [llength [schedule::restart_stops $case]]
+    }
+    set result
+} -result {ref_low 1 low 57 ref_high 1 {low high} 67}
+
+test schedule-7 {an unknown restart case fails} -body {
+    schedule::restart_stops ref_middle
+} -returnCodes error -match glob -result {unknown restart case*}
+
+# restart figures (benches/post/restart.tcl)
+
+# enable.txt of a restart run: every code right and VALID high from stop valid_from of the
+# last start on, and code 63 with VALID high at the stops listed in wrong (indices over all
+# stops); drop leaves that column out
+proc restart_record {directory case valid_from wrong {drop ""}} {
+    set vdd 1.8
+    set enables [schedule::restart_enables $case]
+    set stops [schedule::restart_stops $case]
+    set last_on [lindex $enables end 0]
+    set rows {}
+    foreach interval $enables {
+        lassign $interval on off
+        lappend rows [list $on 0 0 0] [list [expr {$on + 100e-12}] $vdd 0 0]
+        if {$off ne ""} {
+            lappend rows [list $off $vdd 0 0] [list [expr {$off + 100e-12}] 0 0 0]
         }
     }
-    set inside
-} -result 1
+    set index 0
+    set last_index 0
+    foreach stop $stops {
+        set read [schedule::read_time {*}$stop]
+        set code [lindex $stop 1]
+        set valid 0
+        if {[schedule::stop_middle {*}$stop] > $last_on} {
+            if {$last_index >= $valid_from} {
+                set valid 1
+            }
+            incr last_index
+        }
+        if {$index in $wrong} {
+            set code 63
+            set valid 1
+        }
+        foreach t [list [expr {$read - 300e-12}] [expr {$read + 300e-12}]] {
+            lappend rows [list $t $vdd $code $valid]
+        }
+        incr index
+    }
+    set rows [lsort -real -index 0 $rows]
+    set names {time code0 code1 code2 code3 code4 code5 valid supply enable nbias vctrl}
+    set columns [lsearch -all -inline -not -exact $names $drop]
+    set channel [open [file join $directory enable.txt] w]
+    puts $channel [join $columns " "]
+    lappend rows [list [expr {[schedule::restart_end $case] + 1e-9}] $vdd 0 0]
+    set enable 0
+    foreach row $rows {
+        lassign $row t level code valid
+        set enable [expr {$t <= 38e-9 ? 0 : $enable}]
+        set values [dict create time $t supply $vdd nbias 0.5 vctrl 0.9 valid [expr {$valid * $vdd}]]
+        foreach bit {0 1 2 3 4 5} {
+            dict set values code$bit [expr {(($code >> $bit) & 1) * $vdd}]
+        }
+        set on 0
+        foreach interval $enables {
+            lassign $interval start stop
+            if {$t > $start && ($stop eq "" || $t <= $stop)} {
+                set on 1
+            }
+        }
+        dict set values enable [expr {$on * $vdd}]
+        puts $channel [join [lmap name $columns {dict get $values $name}] " "]
+    }
+    close $channel
+}
+
+proc run_restart_post {case args} {
+    set directory [file join [tcltest::temporaryDirectory] restart_$case]
+    file delete -force $directory
+    file mkdir $directory
+    restart_record $directory $case {*}$args
+    set ::env(SIGNOFF_DIR) $directory
+    try {
+        return [exec tclsh [file join $::here .. benches post restart.tcl] $case 2>@1]
+    } finally {
+        file delete -force $directory
+    }
+}
+
+test restart_post-1 {the first code of ref_high is timed from the second enable} -body {
+    run_restart_post ref_high 39 {}
+} -result "first_code_ns = 812.7\nvalid_wrong = 0"
+
+test restart_post-2 {a wrong valid code in the short first start of ref_high counts} -body {
+    run_restart_post ref_high 39 {3}
+} -result "first_code_ns = 812.7\nvalid_wrong = 1"
+
+test restart_post-3 {ref_low has one start from its one enable} -body {
+    run_restart_post ref_low 50 {12}
+} -result "first_code_ns = 1036.2\nvalid_wrong = 1"
+
+test restart_post-4 {a record without the enable column fails} -body {
+    run_restart_post ref_high 39 {} enable
+} -returnCodes error -match glob -result {*no column enable*}
+
+test restart_post-5 {no case fails} -body {
+    set directory [file join [tcltest::temporaryDirectory] restart_none]
+    file mkdir $directory
+    restart_record $directory ref_low 50 {}
+    set ::env(SIGNOFF_DIR) $directory
+    try {
+        exec tclsh [file join $::here .. benches post restart.tcl] 2>@1
+    } finally {
+        file delete -force $directory
+    }
+} -returnCodes error -match glob -result {*unknown restart case ''*}
 
 # cell 1 figures (benches/post/cell1.tcl)
 

@@ -12,33 +12,10 @@ module logic_reset_tb;
     localparam real SETTLE = 2.0;
     localparam int  FRAMES = 56;
 
-    // every pin unknown until driven, as the co-simulation starts
-
-    logic       en;
-    logic       rst_n;
-    logic       ref_pin;
-    logic       stop_pin;
-    logic [5:0] code;
-    logic       valid;
-
-    tdc_model #(
-        .OUTPUT_DELAY_PS   (OUTPUT_DELAY_PS),
-        .INTERNAL_DELAY_PS (INTERNAL_DELAY_PS)
-    ) model (
-        .EN    (en),
-        .RST_N (rst_n),
-        .REF   (ref_pin),
-        .STOP  (stop_pin),
-        .CODE  (code),
-        .VALID (valid)
-    );
+    `include "tdc_model_pins.svh"
 
     // the logic's outputs as d_cosim sees them, through tdc_cosim
     wire [9:0] outputs = model.logic_core.dout;
-
-    task automatic wait_until(input real t);
-        if (t > $realtime) #(t - $realtime);
-    endtask
 
     // unknown bits after the reset has had time to act
 
@@ -88,12 +65,7 @@ module logic_reset_tb;
         if (RELEASE_FROM_EN) rst_n = 1'b1;
         else en = 1'b1;
         fork
-            for (int n = 1; ; n++) begin
-                wait_until(n * PERIOD);
-                ref_pin = 1'b1;
-                wait_until((n + 0.5) * PERIOD);
-                ref_pin = 1'b0;
-            end
+            drive_reference(PERIOD, 1.0);
         join_none
 
         // release, once with REF high and once with it low

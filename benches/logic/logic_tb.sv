@@ -6,62 +6,25 @@ module logic_tb;
     parameter real OUTPUT_DELAY_PS = 0.0;
     parameter real INTERNAL_DELAY_PS = 0.0;
 
-    localparam real LSB = 0.3125;
-    localparam real PERIOD = 64 * LSB;
-    localparam real LATENCY_LIMIT = 10.0;
+    `include "tdc_model_pins.svh"
+
     localparam real GRACE = 2.5;
-    localparam int  HOLDOFF_PERIODS = 48;
-    localparam real EDGE_OFFSET = 0.05;
     localparam real STOP_WIDTH = 2.0;
-    localparam real NONE = 100.0;
     localparam real FS = 1.0e6;
 
-    // pins, unknown until driven
+    // counter decodes are checked from the first whole frame
+    localparam int FIRST_DECODED = 64;
+    wire tc = model.tc;
+    wire pfd_clr = model.pfd_clr;
 
-    logic       en;
-    logic       rst_n;
-    logic       ref_pin;
-    logic       stop_pin;
-    logic [5:0] code;
-    logic       valid;
+    `include "logic_checks.svh"
 
-    tdc_model #(
-        .OUTPUT_DELAY_PS   (OUTPUT_DELAY_PS),
-        .INTERNAL_DELAY_PS (INTERNAL_DELAY_PS)
-    ) model (
-        .EN    (en),
-        .RST_N (rst_n),
-        .REF   (ref_pin),
-        .STOP  (stop_pin),
-        .CODE  (code),
-        .VALID (valid)
-    );
-
-    // results
-
-    int  passed = 0;
-    int  failed = 0;
-    int  late = 0;
-    int  stops = 0;
-    real worst_latency = 0.0;
-
-    task automatic expect_equal(input string what, input logic [31:0] got, input logic [31:0] want);
-        if (got === want) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s at %0.3f ns: got %0d, expected %0d", what, $realtime, got, want);
-        end
-    endtask
+    int late = 0;
 
     // Icarus 13 returns 1 from $isunknown on a concatenation, so the reduction stands in for it
     function automatic bit unknown(input logic [31:0] value);
         return (^value) === 1'bx;
     endfunction
-
-    task automatic wait_until(input real t);
-        if (t > $realtime) #(t - $realtime);
-    endtask
 
     // Checks code and valid at time, and again after the grace if they are wrong then, to tell
     // a late code from a wrong one. The checks wait in a queue, because Icarus lets a process
@@ -119,17 +82,10 @@ module logic_tb;
     initial begin
         #3.0;
         ref_pin = 1'b0;
-        for (int n = 1; ; n++) begin
-            wait_until(n * PERIOD);
-            ref_pin = 1'b1;
-            wait_until((n + 0.5) * PERIOD);
-            ref_pin = 1'b0;
-        end
+        drive_reference(PERIOD, 1.0);
     end
 
     // launch
-
-    real launch_time;
 
     function automatic real launch_reference();
         return model.launch_reference / FS;
@@ -140,73 +96,39 @@ module logic_tb;
         return launch_time + model.crossing0 / FS + m * LSB;
     endfunction
 
-    // counter decodes, sampled late in each ring cycle from the first whole frame
-
     int launch_count = 0;
 
-    function automatic bit still_running(input int launch);
+    function automatic bit running(input int launch);
         return launch_count == launch && (en && rst_n) === 1'b1;
     endfunction
 
-    initial begin
-        int launch;
-        int position;
-        int frame;
-        int cycle;
+    task automatic wait_for_launch(output int launch);
+        wait (launch_count > 0 && (en && rst_n) === 1'b1);
+        launch = launch_count;
+    endtask
 
-        forever begin
-            wait (launch_count > 0 && (en && rst_n) === 1'b1);
-            launch = launch_count;
-            position = 64;
-            while (still_running(launch)) begin
-                frame = position / 64;
-                cycle = (position % 64) / 8;
-                wait_until(crossing_time(position) + 0.9 * LSB);
-                if (still_running(launch) && position % 8 == 7) begin
-                    expect_equal($sformatf("pfd_clr in cycle %0d of frame %0d", cycle, frame), 32'(model.pfd_clr),
-                                 32'(cycle == 2));
-                end
-                if (still_running(launch) && position % 64 == 51) expect_equal("tc low before b = 7", 32'(model.tc), 0);
-                if (still_running(launch) && position % 64 == 59) expect_equal("tc high before the retime edge", 32'(model.tc), 1);
-                position++;
-            end
-            wait (launch_count != launch);
-        end
-    end
+    task automatic wait_for_next_launch(input int launch);
+        wait (launch_count != launch);
+    endtask
 
     // tc falls on the ck_b edge that the retime flip-flop samples it with
     initial begin
         int launch;
-        int frame;
         real settled;
 
         forever begin
-            wait (launch_count > 0 && (en && rst_n) === 1'b1);
-            launch = launch_count;
+            wait_for_launch(launch);
             settled = (model.ck_b_delay + model.output_delay) / FS + 0.05;
-            for (frame = 1; still_running(launch); frame++) begin
+            for (int frame = 1; running(launch); frame++) begin
                 wait_until(crossing_time(64 * frame + 60) + settled);
-                if (still_running(launch)) expect_equal("tc low after b = 7", 32'(model.tc), 0);
+                if (running(launch)) expect_equal("tc low after b = 7", 32'(tc), 0);
             end
-            wait (launch_count != launch);
+            wait_for_next_launch(launch);
         end
     end
 
     // outputs: never unknown after the first reset, and code or valid move only after a stop,
     // after a period without one, or in reset
-
-    logic reset_seen = 1'b0;
-    real  reset_time = -1.0e9;
-    real  stop_times[$];
-    real  drop_times[$];
-    real  last_stop = -1.0e9;
-
-    always @(en or rst_n) begin
-        if ((en && rst_n) === 1'b0) begin
-            reset_seen = 1'b1;
-            reset_time = $realtime;
-        end
-    end
 
     always @(code or valid or model.tc or model.hold or model.pfd_clr) begin
         if (reset_seen && $realtime - reset_time > 2.0 && unknown({code, valid, model.tc, model.hold, model.pfd_clr})) begin
@@ -244,13 +166,6 @@ module logic_tb;
     end
 
     // stops
-
-    bit  expected_valid = 1'b0;
-    real previous_stop = -1.0e9;
-
-    function automatic real frame_start(input int frame);
-        return launch_time + frame * PERIOD;
-    endfunction
 
     // A stop at position LSB after the reference edge of frame, counted from the launch; the
     // position may pass 64 for a stop in a later frame. The check runs beside the next stops.
@@ -298,8 +213,6 @@ module logic_tb;
     endtask
 
     // one stop or none a frame
-    real positions[$];
-
     task automatic run_frames(inout int frame, input string name);
         for (int i = 0; i < positions.size(); i++) begin
             if (positions[i] == NONE) begin
@@ -315,16 +228,6 @@ module logic_tb;
     task automatic run_train(inout int frame, input string name);
         foreach (positions[i]) stop_at(frame, positions[i], name);
         frame += $rtoi($floor(positions[positions.size() - 1] / 64)) + 1;
-    endtask
-
-    task automatic holdoff_frames(inout int frame, input string name);
-        positions.delete();
-        for (int n = 0; n < HOLDOFF_PERIODS; n++) begin
-            positions.push_back((33 * n) % 64 + 0.5);
-        end
-        run_frames(frame, {name, ", hold-off"});
-        positions = '{30.5};
-        run_frames(frame, {name, ", first after the hold-off"});
     endtask
 
     // The model decides on the launch only at crossing 4, after the first stop of the frame, so
@@ -349,13 +252,8 @@ module logic_tb;
     task automatic cycle_enable(input real offset, input string name);
         real rise;
         real expected_launch;
-        int frame;
 
-        wait_until(last_stop + 2 * LATENCY_LIMIT);
-        en = 1'b0;
-        #(3 * PERIOD);
-        rise = ($floor($realtime / PERIOD) + 1) * PERIOD + offset;
-        wait_until(rise);
+        disable_for_three_periods(offset, rise);
         en = 1'b1;
         expected_launch = rise - offset + (offset < PERIOD / 2 ? PERIOD : 2 * PERIOD);
 
@@ -370,18 +268,13 @@ module logic_tb;
         join_none
 
         expect_launch(expected_launch, name);
-        expected_valid = 1'b0;
-        frame = 0;
-        holdoff_frames(frame, name);
-        positions = '{0.5, 1.5, 6.5, 7.5, 8.5, 56.5, 62.5, 63.5};
-        run_frames(frame, {name, ", after the hold-off"});
+        frames_after_enable({name, ", "}, name);
     endtask
 
     // sequence
 
     initial begin
         int frame;
-        int named[8];
 
         wait (model.loaded);
         if (model.period != PERIOD * FS || model.step != 0.0) $fatal(1, "testbench: needs a 20 ns period and no step");
@@ -408,32 +301,13 @@ module logic_tb;
         rst_n = 1'b1;
         expect_launch(4 * PERIOD, "first");
         frame = 0;
-        holdoff_frames(frame, "first");
-
-        // every code at its centre and near both of its edges
-        positions.delete();
-        for (int n = 0; n < 64; n++) positions.push_back((33 * n) % 64 + 0.5);
-        run_frames(frame, "centre");
-        positions.delete();
-        for (int n = 0; n < 64; n++) positions.push_back((33 * n) % 64 + EDGE_OFFSET);
-        run_frames(frame, "low edge");
-        positions.delete();
-        for (int n = 0; n < 64; n++) positions.push_back((33 * n) % 64 + 1.0 - EDGE_OFFSET);
-        run_frames(frame, "high edge");
-
-        // latency over one ring cycle in sixteenths of an LSB, alternate stops a cycle apart so
-        // that every code differs from the one before
-        positions.delete();
-        for (int n = 0; n < 128; n++) positions.push_back(32.0 + 8 * (n % 2) + (n + 0.5) / 16.0);
-        run_frames(frame, "latency sweep");
-        positions = '{24.5};
-        run_frames(frame, "filler");
+        holdoff_frames(frame, "first, ");
+        code_sweeps(frame);
 
         // named codes
-        named = '{0, 1, 6, 7, 8, 56, 62, 63};
-        foreach (named[i]) begin
-            positions = '{named[i] + EDGE_OFFSET, named[i] + 0.5, named[i] + 1.0 - EDGE_OFFSET};
-            run_frames(frame, $sformatf("code %0d", named[i]));
+        foreach (named_codes[i]) begin
+            positions = '{named_codes[i] + EDGE_OFFSET, named_codes[i] + 0.5, named_codes[i] + 1.0 - EDGE_OFFSET};
+            run_frames(frame, $sformatf("code %0d", named_codes[i]));
         end
         positions = '{40.5};
         run_frames(frame, "filler");
@@ -447,14 +321,7 @@ module logic_tb;
         run_train(frame, "code 63, then 10 ns later");
 
         // periods without a stop
-        positions = '{40.5, NONE, 40.5};
-        run_frames(frame, "missing stop");
-        positions = '{63.95, NONE, 50.5};
-        run_frames(frame, "code 63, then a missing stop");
-        positions = '{20.5, NONE, 0.5};
-        run_frames(frame, "missing stop, then an early one");
-        positions = '{30.5, NONE, NONE, 5.5, 60.5};
-        run_frames(frame, "two missing stops");
+        missing_stops(frame);
 
         // EN cycled with RST_N held high
         cycle_enable(14.0, "enable with REF low");

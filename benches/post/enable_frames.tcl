@@ -36,14 +36,20 @@ proc read_frames {table stops} {
     return $result
 }
 
+# read times, codes, valid flags and expected codes of read_frames as four lists
+proc frame_columns {frames} {
+    set columns {}
+    foreach index {0 1 2 3} {
+        lappend columns [lmap frame $frames {lindex $frame $index}]
+    }
+    return $columns
+}
+
 # first code presented valid and right with only right codes after it, from enable, and the count
 # of valid wrong codes; a run whose last frame is not right gives no first code, only a note, so
 # its row is not measured and fails
 proc start_figures {frames enable window_end label} {
-    set when [lmap frame $frames {lindex $frame 0}]
-    set codes [lmap frame $frames {lindex $frame 1}]
-    set flags [lmap frame $frames {lindex $frame 2}]
-    set expected [lmap frame $frames {lindex $frame 3}]
+    lassign [frame_columns $frames] when codes flags expected
     if {[catch {meas::first_good $when $codes $flags $expected} good]} {
         puts [format "note: %s gives no right valid code by the end of its window, %.1f ns after enable, so the first code is beyond the window" \
             $label [expr {($window_end - $enable) * 1e9}]]

@@ -27,13 +27,6 @@ module tdc_logic_tb;
     localparam real INTERNAL_DELAY = CORNER == SLOW ? CLOCK_TO_Q_SLOW + SETUP_SLOW
                                    : CORNER == FAST ? CLOCK_TO_Q_FAST - HOLD_FAST : 0.0;
 
-    localparam real LSB = 0.3125;
-    localparam real PERIOD = 64 * LSB;
-    localparam real LATENCY_LIMIT = 10.0;
-    localparam int HOLDOFF_PERIODS = 48;
-    localparam real EDGE_OFFSET = 0.05;
-    localparam real NONE = 100.0;
-
     // Assumed analog timing: the edge receiver's delay from EN, the arbiters' decision after the
     // stop clock, and the width of the stop clock pulse.
     localparam real EDGE_RX_DELAY = 0.3;
@@ -86,21 +79,10 @@ module tdc_logic_tb;
 
     assign {tc, hold, pfd_clr, valid, code} = dout;
 
-    // results
+    // counter decodes are checked from the launch
+    localparam int FIRST_DECODED = 0;
 
-    int passed = 0;
-    int failed = 0;
-    int stops = 0;
-    real worst_latency = 0.0;
-
-    task automatic expect_equal(input string what, input logic [31:0] got, input logic [31:0] want);
-        if (got === want) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s at %0.3f ns: got %0d, expected %0d", what, $realtime, got, want);
-        end
-    endtask
+    `include "logic_checks.svh"
 
     task automatic wait_until(input real t);
         if (t > $realtime) begin
@@ -116,7 +98,6 @@ module tdc_logic_tb;
     logic       launched = 1'b0;
     int         launch_crossing;
     int         launch_count = 0;
-    real        launch_time;
     logic [3:0] ref_history;
 
     function automatic logic phase_at(input int crossing, input int p);
@@ -135,37 +116,22 @@ module tdc_logic_tb;
         return phases;
     endfunction
 
+    function automatic real crossing_time(input int m);
+        return launch_time + m * LSB;
+    endfunction
+
     function automatic bit running(input int launch);
         return launched && launch_count == launch && (en && rst_n) === 1'b1;
     endfunction
 
-    // counter decodes, sampled late in each crossing
+    task automatic wait_for_launch(output int launch);
+        wait (launched);
+        launch = launch_count;
+    endtask
 
-    initial begin
-        int launch;
-        int position;
-        int frame;
-        int cycle;
-
-        forever begin
-            wait (launched);
-            launch = launch_count;
-            position = 0;
-            while (running(launch)) begin
-                wait_until(launch_time + (position + 0.9) * LSB);
-                frame = position / 64;
-                cycle = (position % 64) / 8;
-                if (running(launch) && position % 8 == 7) begin
-                    expect_equal($sformatf("pfd_clr in cycle %0d of frame %0d", cycle, frame), 32'(pfd_clr),
-                                 32'((frame == 0 && cycle < 3) || cycle == 2));
-                end
-                if (running(launch) && position % 64 == 51) expect_equal("tc low before b = 7", 32'(tc), 0);
-                if (running(launch) && position % 64 == 59) expect_equal("tc high before the retime edge", 32'(tc), 1);
-                position++;
-            end
-            wait (!launched);
-        end
-    end
+    task automatic wait_for_next_launch(input int launch);
+        wait (!launched);
+    endtask
 
     // tc falls on the same edge of ck_b that retimes it, after the tree and clock-to-q
 
@@ -177,11 +143,10 @@ module tdc_logic_tb;
 
         launched_at = TREE_B + OUTPUT_DELAY;
         forever begin
-            wait (launched);
-            launch = launch_count;
+            wait_for_launch(launch);
             frame = 0;
             while (running(launch)) begin
-                edge_time = launch_time + (64 * frame + 60) * LSB;
+                edge_time = crossing_time(64 * frame + 60);
                 if (launched_at > 0.02) begin
                     wait_until(edge_time + launched_at - 0.01);
                     if (running(launch)) expect_equal("tc held past the retime edge", 32'(tc), 1);
@@ -190,7 +155,7 @@ module tdc_logic_tb;
                 if (running(launch)) expect_equal("tc low after b = 7", 32'(tc), 0);
                 frame++;
             end
-            wait (!launched);
+            wait_for_next_launch(launch);
         end
     end
 
@@ -259,19 +224,6 @@ module tdc_logic_tb;
     // outputs: never unknown after the first reset, and code or valid move only after a stop,
     // after a period without one, or in reset
 
-    logic reset_seen = 1'b0;
-    real  reset_time = -1.0e9;
-    real  stop_times[$];
-    real  drop_times[$];
-    real  last_stop = -1.0e9;
-
-    always @(en or rst_n) begin
-        if ((en && rst_n) === 1'b0) begin
-            reset_seen = 1'b1;
-            reset_time = $realtime;
-        end
-    end
-
     always @(dout) begin
         if (reset_seen && $isunknown(dout)) begin
             expect_equal("unknown output", 32'(dout), 0);
@@ -300,13 +252,7 @@ module tdc_logic_tb;
 
     // stops
 
-    int   expected_code = 0;
-    bit   expected_valid = 1'b0;
-    real  previous_stop = -1.0e9;
-
-    function automatic real frame_start(input int frame);
-        return launch_time + frame * PERIOD;
-    endfunction
+    int expected_code = 0;
 
     // One frame, with a stop at position (in LSB from the frame's reference edge) or none. The
     // checks wait in line, which the 10 ns spacing of the stops allows.
@@ -367,9 +313,7 @@ module tdc_logic_tb;
                      32'(expected_valid));
     endtask
 
-    // the frames of positions, each a position or NONE, all with the same name
-    real positions[$];
-
+    // the frames of positions, all with the same name
     task automatic run_frames(inout int frame, input string name);
         for (int i = 0; i < positions.size(); i++) begin
             frame_stop(frame, positions[i], positions[i] == NONE ? NO_STOP : NORMAL,
@@ -378,28 +322,13 @@ module tdc_logic_tb;
         end
     endtask
 
-    task automatic holdoff_frames(inout int frame);
-        positions.delete();
-        for (int n = 0; n < HOLDOFF_PERIODS; n++) begin
-            positions.push_back((33 * n) % 64 + 0.5);
-        end
-        run_frames(frame, "hold-off");
-        positions = '{30.5};
-        run_frames(frame, "first after the hold-off");
-    endtask
-
     // EN low for three periods, then high at offset into a period with RST_N held high
     task automatic cycle_enable(input real offset, input string name);
         real rise;
         real expected_launch;
-        int frame;
         int launches;
 
-        wait_until(last_stop + 2 * LATENCY_LIMIT);
-        en = 1'b0;
-        #(3 * PERIOD);
-        rise = ($floor($realtime / PERIOD) + 1) * PERIOD + offset;
-        wait_until(rise);
+        disable_for_three_periods(offset, rise);
         launches = launch_count;
         en = 1'b1;
         expected_launch = (offset + EDGE_RX_DELAY < PERIOD / 2 ? rise - offset + PERIOD : rise - offset + 2 * PERIOD);
@@ -417,18 +346,13 @@ module tdc_logic_tb;
         expect_equal({name, ": code after the launch"}, 32'(code), 0);
         expect_equal({name, ": valid after the launch"}, 32'(valid), 0);
         expected_code = 0;
-        expected_valid = 1'b0;
-        frame = 0;
-        holdoff_frames(frame);
-        positions = '{0.5, 1.5, 6.5, 7.5, 8.5, 56.5, 62.5, 63.5};
-        run_frames(frame, {name, ", after the hold-off"});
+        frames_after_enable("", name);
     endtask
 
     // sequence
 
     initial begin
         int frame;
-        int named[8];
 
         // inputs unknown until driven
         #2.0;
@@ -452,44 +376,25 @@ module tdc_logic_tb;
         wait (launched);
         expect_equal("first launching edge", 32'($realtime - 4 * PERIOD < 0.001 && $realtime - 4 * PERIOD > -0.001), 1);
         frame = 0;
-        holdoff_frames(frame);
-
-        // every code at its centre and near both of its edges
-        positions.delete();
-        for (int n = 0; n < 64; n++) positions.push_back((33 * n) % 64 + 0.5);
-        run_frames(frame, "centre");
-        positions.delete();
-        for (int n = 0; n < 64; n++) positions.push_back((33 * n) % 64 + EDGE_OFFSET);
-        run_frames(frame, "low edge");
-        positions.delete();
-        for (int n = 0; n < 64; n++) positions.push_back((33 * n) % 64 + 1.0 - EDGE_OFFSET);
-        run_frames(frame, "high edge");
-
-        // latency over one ring cycle in sixteenths of an LSB, alternate stops a cycle apart so
-        // that every code differs from the one before
-        positions.delete();
-        for (int n = 0; n < 128; n++) positions.push_back(32.0 + 8 * (n % 2) + (n + 0.5) / 16.0);
-        run_frames(frame, "latency sweep");
-        positions = '{24.5};
-        run_frames(frame, "filler");
+        holdoff_frames(frame, "");
+        code_sweeps(frame);
 
         // named codes, with a filler between rounds to keep the stops 10 ns apart
-        named = '{0, 1, 6, 7, 8, 56, 62, 63};
-        foreach (named[i]) begin
-            positions = '{named[i] + EDGE_OFFSET};
-            run_frames(frame, $sformatf("code %0d low edge", named[i]));
+        foreach (named_codes[i]) begin
+            positions = '{named_codes[i] + EDGE_OFFSET};
+            run_frames(frame, $sformatf("code %0d low edge", named_codes[i]));
         end
         positions = '{31.5};
         run_frames(frame, "filler");
-        foreach (named[i]) begin
-            positions = '{named[i] + 0.5};
-            run_frames(frame, $sformatf("code %0d centre", named[i]));
+        foreach (named_codes[i]) begin
+            positions = '{named_codes[i] + 0.5};
+            run_frames(frame, $sformatf("code %0d centre", named_codes[i]));
         end
         positions = '{32.5};
         run_frames(frame, "filler");
-        foreach (named[i]) begin
-            positions = '{named[i] + 1.0 - EDGE_OFFSET};
-            run_frames(frame, $sformatf("code %0d high edge", named[i]));
+        foreach (named_codes[i]) begin
+            positions = '{named_codes[i] + 1.0 - EDGE_OFFSET};
+            run_frames(frame, $sformatf("code %0d high edge", named_codes[i]));
         end
 
         // stops exactly 10 ns apart across the frame boundary
@@ -506,14 +411,7 @@ module tdc_logic_tb;
         run_frames(frame, "after garbled");
 
         // periods without a stop
-        positions = '{40.5, NONE, 40.5};
-        run_frames(frame, "missing stop");
-        positions = '{63.95, NONE, 50.5};
-        run_frames(frame, "code 63, then a missing stop");
-        positions = '{20.5, NONE, 0.5};
-        run_frames(frame, "missing stop, then an early one");
-        positions = '{30.5, NONE, NONE, 5.5, 60.5};
-        run_frames(frame, "two missing stops");
+        missing_stops(frame);
 
         // EN cycled with RST_N held high
         cycle_enable(14.0, "enable with REF low");

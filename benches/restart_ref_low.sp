@@ -1,7 +1,7 @@
-restart, enable cycled with reset held high, rising once with the reference low and once with it high
-.param tstop=2.4285u
-.include $ROOT/benches/include/restart_stop.inc
-.include $ROOT/benches/include/restart_enable.inc
+restart, enable rising once with the reference low, reset held high
+.param tstop=1.1784u
+.include $ROOT/benches/include/restart_ref_low_stop.inc
+.include $ROOT/benches/include/restart_ref_low_enable.inc
 vrst rst_n 0 {vdd}
 .include $ROOT/spice/select.spice
 .include $ROOT/spice/mdll_core.spice

@@ -53,7 +53,8 @@ since, `doc/design_notes.rst`, 'Timed model'), so their mismatch figures are fro
 earlier run; the mismatch figures marked C are from the clean-clone CI run at commit
 174165a, where those benches ran at every seed. Rows marked B are from the clean-clone CI run of 2026-12-22 at commit
 1c1265c: run A printed them too, but its records were removed before those figures
-were copied. Corners are tt (1.8 V,
+were copied. Rows marked D are from `signoff sim` runs at tt of 2026-12-23 on the
+working tree that split the restart bench in two. Corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the mismatch column is five fixed
 seeds at tt. Rows that miss their limit are listed in `signoff/pending` with their figure.
 
@@ -71,7 +72,8 @@ seeds at tt. Rows that miss their limit are listed in `signoff/pending` with the
 | settle's starts from the settled voltage, above / below (project rows) | 27 to 33 mV | 29.2 / -30.8 mV | 24.7 / -44.0 mV | 29.6 / -30.4 mV | 28.9 to 30.2 / -31.0 to -29.8 mV | schematic, A |
 | enable to first valid code | at most 2000 ns | 1056.5 ns | none in the 1.42 us window | 1046.2 ns | 1056.5 to 1097.1 ns | schematic, A |
 | wrong codes with VALID high after enable (project row) | 0 | 0 | 17 | 0 | 0 to 1 (C) | schematic, A |
-| EN cycled with RST_N high, wrong valid codes (project row, tt) | 0 | 0 (first codes 1046.5 ns with REF low, 1086.8 ns with REF high) | | | | schematic, A |
+| EN rising with REF low, RST_N high, wrong valid codes (project row, tt) | 0 | 0 (first code 1046.5 ns) | | | | schematic, D |
+| EN cycled with RST_N high, rising again with REF high, wrong valid codes (project row, tt) | 0 | 0 (first code 1056.5 ns after the second enable) | | | | schematic, D |
 | bias settling from EN and from a supply ramp | at most 1000 ns | 165.5 ns | 192.1 ns | 801.2 ns | 164.0 to 188.8 ns | schematic, B |
 | final bias current (project row, 2.5 to 10 uA) | | 4.88 uA | 3.80 uA | 6.95 uA | 4.65 to 5.07 uA | schematic, B |
 | pump buffer phase margin | at least 60 degrees | 87.5 degrees | 89.0 degrees | 86.3 degrees | | schematic, B |
@@ -97,7 +99,9 @@ corners are printed for information. The ff_hot figures of the convert bench mov
 between the two runs (re-injection step 178.2 ps to 154.2 ps, lowest loop gain 0.319 to
 0.255) because the lock search now makes three closed-loop passes. The planted faults
 bias_no_startup (bias_start) and coarse_split (logic) are caught in run A; the model
-fault is listed (`fault_circuit_model`). `doc/design_notes.rst` ('Integration error in
+fault tap_buffer_typo (tap 2's output stage typed l=0.8) gave DNL 0.75, 0.9375 and
+0.5625 LSB at tt, ss_cold and ff_hot in `signoff sim` runs of the model bench on a
+patched copy (2026-12-23). `doc/design_notes.rst` ('Integration error in
 the re-injection step') compares the integration settings.
 
 ## Commands
@@ -136,7 +140,8 @@ by the Tcl post scripts in `benches/post/` with the tested procedures of
 
 | Bench | What it runs | Figures | Simulated time | ngspice analysis time of one job, tt / ss_cold |
 |---|---|---|---|---|
-| restart | at tt, EN cycled with RST_N held high, rising once with REF low and once with REF high, a stop in every frame | valid_wrong, first codes | 2.43 us | 23.6 min (B) / not run |
+| restart_ref_low | at tt, EN rising once with REF low and RST_N held high, a stop in every frame | valid_wrong, first_code_ns | 1.18 us | 14.0 min (D) / not run |
+| restart_ref_high | at tt, EN on for ten frames with REF low, off for three, on again with REF high, RST_N held high, a stop in every frame | valid_wrong, first_code_ns | 1.47 us | 17.7 min (D) / not run |
 | startup | EN and RST_N rising with REF high, a stop in every frame, 1.42 us window | first_code_ns, bias_ns, valid_wrong | 1.47 us | 24.3 / 24.1 min |
 | settle | lock search, then 30 frames from 30 mV above and from 30 mV below the locked VCTRL, a stop in every frame, the two starts side by side | cycles, sign_changes, start_above_mv, start_below_mv, a, a_max | about 1.7 us | 28.6 / 28.0 min (both starts) |
 | convert | lock search, 4 frames from the locked VCTRL, then one stop at each code centre, k = 33 n mod 64, two stops a frame, codes read 10 ns after each stop | codes_right, reinjection_step_ps, power_mw, code_latency_ns, lock_error_mv, select margins, phase steps | about 1.13 us | 19.3 / 19.8 min (with the model block runs) |
