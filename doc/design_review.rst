@@ -459,3 +459,28 @@ sign-off benches of ``signoff/tdc.toml``.
      - Listed (``fault_circuit_model``); a tap buffer output stage near l=0.8 is the next
        try.
      - ``model`` on patched copies, signoff sim of 2026-12-23
+   * - R28
+     - The planted model fault of R27 at l=0.8 keeps the phases in order and moves the
+       model's DNL past 0.5 LSB at every corner (0.75, 0.9375 and 0.5625 LSB at tt, ss_cold
+       and ff_hot); the ff_hot figure is one sweep step above the limit.
+     - medium
+     - ``tests/faults/tap_buffer_typo.patch`` is the planted model fault of
+       ``signoff/tdc.toml``.
+     - ``model`` on a patched copy, signoff sim of 2026-12-23
+   * - R29
+     - The restart run started 80.6 minutes into the clean-clone CI run at 174165a and ran
+       22.3 minutes alone at its end, because signoff starts the benches of project rows
+       after those of locked rows.
+     - medium
+     - Split into ``restart_ref_low`` and ``restart_ref_high``, which run side by side;
+       the second start follows a ten-frame first one.
+     - ``restart_ref_low`` and ``restart_ref_high`` at tt, signoff sim of 2026-12-23
+   * - R30
+     - The converter's transfer offset moves from -0.30 LSB at ss_cold to +0.48 LSB at
+       ff_hot (-0.01 LSB at tt), so at ff_hot the code centres lie 0.02 LSB from the model's
+       code edges and the model agrees at 39 centres. The stop pin to the arbiters' sampling
+       instant scales by 1.64 from ff_hot to ss_cold and the reference pin to crossing 0 by
+       1.36; nothing in the reference path copies the arbiters' clock to sampling delay.
+     - high
+     - Not mended yet (``model_agreement`` in ``signoff/pending``).
+     - ``model`` block-run parameters, clean-clone CI run of 2026-12-23 at commit 174165a
