@@ -251,7 +251,11 @@ are clamped to a rail, and the loop filter is held at its power-down level. Afte
 the bias starts within about 200 ns at tt and ss_cold and 800 ns at ff_hot, the true
 phase-frequency detector acquires from the power-down level, and the logic presents the
 first valid code after its hold-off of 48 reference periods, about 1.05 us after EN at tt
-and ff_hot. Cycling EN with RST_N held high resets the logic as RST_N does.
+and ff_hot. Cycling EN with RST_N held high resets the logic as RST_N does: at tt, with
+RST_N high, EN rising with REF low gave its first valid code 1046.5 ns after EN, and EN
+rising again with REF high, three periods after a short first start, 1056.5 ns after EN,
+with no wrong code presented valid (schematic, signoff sim runs of the benches
+restart_ref_low and restart_ref_high of 2026-12-23).
 
 Known limits
 ------------
@@ -271,7 +275,10 @@ Every row that is not yet met is listed, with its best figure and its reason, in
   that the output budget allows (OpenROAD flow of 2026-12-23 03:47 UTC).
 - The timed model agrees with the transistors at all 64 centres at tt, but at 39 of them
   at ff_hot, where its transfer sits about half an LSB late, so the centres lie near its
-  code edges; at ss_cold it shows none of the transistors' seven select misses.
+  code edges; at ss_cold it shows none of the transistors' seven select misses. The
+  transfer offset itself moves from -0.30 LSB at ss_cold to +0.48 LSB at ff_hot (model),
+  because the stop path to the arbiters' sampling instant slows more from ff_hot to
+  ss_cold than the reference path to the ring's crossing 0.
 - The jitter estimate at ff_hot is 0.094 LSB against the 0.05 LSB stretch goal.
 - At mismatch seed 5 the select's rise margin falls to -36 ps and 59 of the 64 codes are
   right.

@@ -114,6 +114,25 @@ and 35 mV at ff_hot at VDD - 0.4 V (``cp_buffer``).
 now one OAI gate on UB and DB, which gives 194 ps at tt, still above 150 ps. A direct
 pull-up of UB from the reset was slower, because it fights the n path until UA falls.
 
+**The pump rows, a first attempt that was not landed.** Timed in a work deck, the 191 ps
+overlap at tt is the reset gate (85 ps), UA falling (32 ps), UB rising (68 ps) and an
+output asymmetry (11 ps); at ss_cold the same four are 127, 50, 102 and 31 ps. An
+operating-point sweep put each 3/3 p source unit at 0.29 V, against the 0.26 V that it
+needs at tt and 0.35 V at ff_hot, and the 1 um up switch took another 0.11 V, which is
+the ratio's loss at the top of the range. The buffer's tracking error at the top of the
+range at ff_hot is a static offset of about 22 mV, from the low gain of its two simple
+stages, and about 13 mV from each 250 ps pump pulse on its 1 pF node. A first cut with a
+6/3 p unit and a 2 um up switch, detector outputs driven from a separate reset gate, and
+a 3 pF buffer node with six pump units a tail met the pump ratio (0.977 to 0.984) and
+gave an overlap of 131.1, 172.0 and 108.7 ps and a tracking error of 12.1, 10.9 and
+18.9 mV at tt, ss_cold and ff_hot (signoff sim of the pump and cp_buffer benches,
+2026-12-23). With it the closed loop at tt gave 58 of 64 codes, a re-injection step of
+249.7 ps, a select rise margin of -54.2 ps, 31 settle cycles and a loop gain of 0.053
+(signoff sim of convert and settle at tt, 2026-12-23), so it was not landed. Which of the
+three changes moves the lock was not found. The first cut is kept on the branch
+``wip/pump-first-cut`` and the ratio change alone, not yet run in the closed loop, on
+``wip/pump-ratio-only``.
+
 **A free-running ring stayed parked.** In the block benches the retime flip-flop came up
 with Q high, so SEL followed W and froze the ring. The benches set Q and its latch nodes
 low and launch the ring with a HOLD pulse.
@@ -536,6 +555,48 @@ sim of the model bench on a patched copy, 2026-12-23), so it is the planted mode
 ``tests/faults/tap_buffer_typo.patch`` of ``signoff/tdc.toml``. Its ff_hot figure is
 one step of the 1/16 LSB sweep above the limit.
 
+**The transfer offset moves with the corners.** Against 0.01 LSB early at tt, the model's
+transfer sits 0.31 LSB early at ss_cold and 0.48 LSB late at ff_hot (model bench,
+schematic, clean-clone CI run at commit 174165a, the same in the work runs at f90b289),
+so at ff_hot the code centres lie 0.02 LSB from the model's code edges and the model
+agrees at 39 centres. The sampling instant less crossing 0 goes from -109 ps at ff_hot to
++125 ps at ss_cold. Block decks and the arbiter search split it as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (ps)
+     - ff_hot
+     - tt
+     - ss_cold
+   * - arbiter clock to sampling instant
+     - 42.2
+     - 69.6
+     - 137.7
+   * - stop clock less the detector reference, with the CKA gate
+     - -55.6
+     - -31.7
+     - 19.1
+   * - detector reference less CKA (loop error)
+     - -95.2
+     - 11.1
+     - -31.4
+   * - sampling instant less crossing 0
+     - -108.7
+     - 49.0
+     - 125.4
+
+Nothing in the reference path copies the arbiter's clock to sampling delay (96 ps of the
+spread). Another 75 ps comes from the stop tree taking the rising replica-stage output
+through its tap buffer (142 ps slower at ss_cold than at ff_hot) while the detector takes
+the falling one (76 ps slower). A first cut launched the reference replica stages from a
+clocked arbiter copy in ``ref_path`` and gave the stop path a third replica stage. The
+model bench then gave -0.025 LSB at tt and -0.036 LSB at ss_cold, but at ff_hot the lock
+search did not settle (VCTRL still moving after three passes, the detector error swinging
+from +670 ps to -228 ps in the first pass) and the bench gave no figure (signoff sim of
+the model bench, 2026-12-23). The convert bench was not run with it. The cause at ff_hot
+is not found, and the first cut is kept on the branch ``wip/stop-path-offset``.
+
 Jitter and matching estimates
 -----------------------------
 
@@ -716,6 +777,10 @@ code.
    locked. Power-down resets the logic and sets the loop filter to its power-down level,
    so the state at the second enable depends on the first start only through how far
    those have settled within the three frames. That was not checked on its own.
+   The clean-clone CI run of 2026-12-23 at commit 381d0a8, with the two halves and the
+   planted model fault, took 86.8 minutes on eight cores against 103.8 minutes at
+   174165a: the halves started 62 minutes in and ended after 12.7 minutes, and the
+   three faults took 11.3 minutes after the spec part.
 
 The model bench, the converter's block runs for the model (one run of the arbiter search
 in each convert and model job) and a third closed-loop pass where the second does not

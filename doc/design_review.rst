@@ -482,5 +482,8 @@ sign-off benches of ``signoff/tdc.toml``.
        instant scales by 1.64 from ff_hot to ss_cold and the reference pin to crossing 0 by
        1.36; nothing in the reference path copies the arbiters' clock to sampling delay.
      - high
-     - Not mended yet (``model_agreement`` in ``signoff/pending``).
-     - ``model`` block-run parameters, clean-clone CI run of 2026-12-23 at commit 174165a
+     - Not mended yet (``model_agreement`` in ``signoff/pending``). A first cut with an
+       arbiter copy in the reference path flattened the offset at tt and ss_cold but left
+       the ff_hot lock search unsettled (``doc/design_notes.rst``, 'Timed model').
+     - ``model`` block-run parameters, clean-clone CI run of 2026-12-23 at commit 174165a;
+       ``model`` at the three corners on the first cut, signoff sim of 2026-12-23

@@ -54,7 +54,9 @@ earlier run; the mismatch figures marked C are from the clean-clone CI run at co
 174165a, where those benches ran at every seed. Rows marked B are from the clean-clone CI run of 2026-12-22 at commit
 1c1265c: run A printed them too, but its records were removed before those figures
 were copied. Rows marked D are from `signoff sim` runs at tt of 2026-12-23 on the
-working tree that split the restart bench in two. Corners are tt (1.8 V,
+working tree that split the restart bench in two; the clean-clone CI run of 2026-12-23 at
+commit 381d0a8 (E), which took 86.8 minutes on eight cores, gave the same restart
+figures, and every row that it failed failed with the figure that this table gives. Corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the mismatch column is five fixed
 seeds at tt. Rows that miss their limit are listed in `signoff/pending` with their figure.
 
@@ -101,7 +103,7 @@ between the two runs (re-injection step 178.2 ps to 154.2 ps, lowest loop gain 0
 bias_no_startup (bias_start) and coarse_split (logic) are caught in run A; the model
 fault tap_buffer_typo (tap 2's output stage typed l=0.8) gave DNL 0.75, 0.9375 and
 0.5625 LSB at tt, ss_cold and ff_hot in `signoff sim` runs of the model bench on a
-patched copy (2026-12-23). `doc/design_notes.rst` ('Integration error in
+patched copy (2026-12-23), and all three faults are caught in run E. `doc/design_notes.rst` ('Integration error in
 the re-injection step') compares the integration settings.
 
 ## Commands
@@ -140,8 +142,8 @@ by the Tcl post scripts in `benches/post/` with the tested procedures of
 
 | Bench | What it runs | Figures | Simulated time | ngspice analysis time of one job, tt / ss_cold |
 |---|---|---|---|---|
-| restart_ref_low | at tt, EN rising once with REF low and RST_N held high, a stop in every frame | valid_wrong, first_code_ns | 1.18 us | 14.0 min (D) / not run |
-| restart_ref_high | at tt, EN on for ten frames with REF low, off for three, on again with REF high, RST_N held high, a stop in every frame | valid_wrong, first_code_ns | 1.47 us | 17.7 min (D) / not run |
+| restart_ref_low | at tt, EN rising once with REF low and RST_N held high, a stop in every frame | valid_wrong, first_code_ns | 1.18 us | 10.9 min (E) / not run |
+| restart_ref_high | at tt, EN on for ten frames with REF low, off for three, on again with REF high, RST_N held high, a stop in every frame | valid_wrong, first_code_ns | 1.47 us | 12.7 min (E) / not run |
 | startup | EN and RST_N rising with REF high, a stop in every frame, 1.42 us window | first_code_ns, bias_ns, valid_wrong | 1.47 us | 24.3 / 24.1 min |
 | settle | lock search, then 30 frames from 30 mV above and from 30 mV below the locked VCTRL, a stop in every frame, the two starts side by side | cycles, sign_changes, start_above_mv, start_below_mv, a, a_max | about 1.7 us | 28.6 / 28.0 min (both starts) |
 | convert | lock search, 4 frames from the locked VCTRL, then one stop at each code centre, k = 33 n mod 64, two stops a frame, codes read 10 ns after each stop | codes_right, reinjection_step_ps, power_mw, code_latency_ns, lock_error_mv, select margins, phase steps | about 1.13 us | 19.3 / 19.8 min (with the model block runs) |
@@ -163,8 +165,10 @@ which took 109.8 minutes on eight cores and about 570 CPU minutes by these figur
 the budget of 240 (signoff_runtime in `signoff/pending`). ngspice's figure follows elapsed
 time, and the settle jobs run their two starts side by side, so with sixteen processes on
 eight cores the figures of that phase overstate CPU time by up to a half. The restart
-figure is from run B, because run A's restart was still running when its figures were
-read. The converter benches cost about 0.7 s of CPU a simulated ns at eight processes on
+figures are from run E. In run E the spec part took 74.9 minutes; its analysis times
+add up to 690 minutes, again overstated by the jobs that shared cores (ring_range and
+jitter, which ran alongside the converter benches there, show 11 to 12 and 5 to 6
+minutes against 2.8 and 1.4 minutes in run A). The converter benches cost about 0.7 s of CPU a simulated ns at eight processes on
 eight cores (923 devices, trapezoidal integration with a 12.5 ps step cap).
 
 ## Documents
