@@ -533,9 +533,9 @@ proc restart_record {directory case valid_from wrong {drop ""}} {
     set rows {}
     foreach interval $enables {
         lassign $interval on off
-        lappend rows [list $on 0 0 0] [list [expr {$on + 100e-12}] $vdd 0 0]
+        lappend rows [list $on 0 0] [list [expr {$on + 100e-12}] 0 0]
         if {$off ne ""} {
-            lappend rows [list $off $vdd 0 0] [list [expr {$off + 100e-12}] 0 0 0]
+            lappend rows [list $off 0 0] [list [expr {$off + 100e-12}] 0 0]
         }
     }
     set index 0
@@ -555,7 +555,7 @@ proc restart_record {directory case valid_from wrong {drop ""}} {
             set valid 1
         }
         foreach t [list [expr {$read - 300e-12}] [expr {$read + 300e-12}]] {
-            lappend rows [list $t $vdd $code $valid]
+            lappend rows [list $t $code $valid]
         }
         incr index
     }
@@ -564,11 +564,9 @@ proc restart_record {directory case valid_from wrong {drop ""}} {
     set columns [lsearch -all -inline -not -exact $names $drop]
     set channel [open [file join $directory enable.txt] w]
     puts $channel [join $columns " "]
-    lappend rows [list [expr {[schedule::restart_end $case] + 1e-9}] $vdd 0 0]
-    set enable 0
+    lappend rows [list [expr {[schedule::restart_end $case] + 1e-9}] 0 0]
     foreach row $rows {
-        lassign $row t level code valid
-        set enable [expr {$t <= 38e-9 ? 0 : $enable}]
+        lassign $row t code valid
         set values [dict create time $t supply $vdd nbias 0.5 vctrl 0.9 valid [expr {$valid * $vdd}]]
         foreach bit {0 1 2 3 4 5} {
             dict set values code$bit [expr {(($code >> $bit) & 1) * $vdd}]
@@ -586,45 +584,38 @@ proc restart_record {directory case valid_from wrong {drop ""}} {
     close $channel
 }
 
-proc run_restart_post {case args} {
+# the post's output on a record of case, run with the post's arguments
+proc run_restart_post {case arguments args} {
     set directory [file join [tcltest::temporaryDirectory] restart_$case]
     file delete -force $directory
     file mkdir $directory
     restart_record $directory $case {*}$args
     set ::env(SIGNOFF_DIR) $directory
     try {
-        return [exec tclsh [file join $::here .. benches post restart.tcl] $case 2>@1]
+        return [exec tclsh [file join $::here .. benches post restart.tcl] {*}$arguments 2>@1]
     } finally {
         file delete -force $directory
     }
 }
 
 test restart_post-1 {the first code of ref_high is timed from the second enable} -body {
-    run_restart_post ref_high 39 {}
+    run_restart_post ref_high ref_high 39 {}
 } -result "first_code_ns = 812.7\nvalid_wrong = 0"
 
 test restart_post-2 {a wrong valid code in the short first start of ref_high counts} -body {
-    run_restart_post ref_high 39 {3}
+    run_restart_post ref_high ref_high 39 {3}
 } -result "first_code_ns = 812.7\nvalid_wrong = 1"
 
 test restart_post-3 {ref_low has one start from its one enable} -body {
-    run_restart_post ref_low 50 {12}
+    run_restart_post ref_low ref_low 50 {12}
 } -result "first_code_ns = 1036.2\nvalid_wrong = 1"
 
 test restart_post-4 {a record without the enable column fails} -body {
-    run_restart_post ref_high 39 {} enable
+    run_restart_post ref_high ref_high 39 {} enable
 } -returnCodes error -match glob -result {*no column enable*}
 
 test restart_post-5 {no case fails} -body {
-    set directory [file join [tcltest::temporaryDirectory] restart_none]
-    file mkdir $directory
-    restart_record $directory ref_low 50 {}
-    set ::env(SIGNOFF_DIR) $directory
-    try {
-        exec tclsh [file join $::here .. benches post restart.tcl] 2>@1
-    } finally {
-        file delete -force $directory
-    }
+    run_restart_post ref_low {} 50 {}
 } -returnCodes error -match glob -result {*unknown restart case ''*}
 
 # cell 1 figures (benches/post/cell1.tcl)
