@@ -67,9 +67,10 @@ Operating conditions
    * - REF frequency
      - 50 MHz (20 ns); the ring locks to 400 MHz
 
-Code k holds for a stop between k x 312.5 ps and (k + 1) x 312.5 ps after REF, both taken
-at their 50 % crossing at the pins. Its centre is (k + 0.5) x 312.5 ps. There is no trim,
-so every figure is untrimmed.
+Ideally, code k holds for a stop between k x 312.5 ps and (k + 1) x 312.5 ps after REF,
+both taken at their 50 % crossing at the pins, with its centre at (k + 0.5) x 312.5 ps.
+The transfer's offset from this is given under Known limits. There is no trim, so every
+figure is untrimmed.
 
 Timing
 ------
@@ -84,7 +85,7 @@ Timing
    * - CODE and VALID settled after the stop
      - 10 ns at most (8.7 ns to 9.2 ns on the schematic over the corners)
    * - VALID after a period without a stop
-     - low from the second ring cycle of the following period
+     - low within 10 ns of the following period's REF edge
    * - Hold-off after EN or RST_N rises
      - 48 reference periods from the launch; VALID stays low until then
    * - Launch
@@ -268,7 +269,8 @@ Every row that is not yet met is listed, with its best figure and its reason, in
 - The re-injection step exceeds 78 ps at tt and ff_hot, and flips sign from frame to
   frame after settling.
 - The drawn core passes DRC and LVS, but its phase wiring (about 21 fF a node) slows the
-  extracted ring far below 400 MHz, so the figures above are on the schematic core.
+  extracted ring far below 400 MHz, so with the drawn core the loop does not lock and the
+  converter gives no right code. The figures above are on the schematic core.
 - The logic meets hold and routes without violations in the stock OpenROAD flow, but its
   outputs miss setup at the slow Liberty corner (ss_100C_1v60) by 0.64 ns: CODE and VALID
   leave their registers about 1.9 ns after the CK_A edge at the port against the 1.25 ns

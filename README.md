@@ -37,14 +37,15 @@ is SystemVerilog in `rtl/`, co-simulated in ngspice through d_cosim and Icarus.
 | REF | input | 50 MHz reference, its rising edge is time zero; after reset or EN rising, the ring launches on the first rising edge that follows a falling one |
 | STOP | input | its rising edge is measured, 10 ns or more after the previous stop |
 | CODE[5:0] | output | code of the last conversion, settled within 10 ns of the stop |
-| VALID | output | high while CODE holds a conversion of the current or previous period; low for 48 reference periods from the launch after reset or EN rising, and after a period without a stop |
+| VALID | output | high while CODE holds a conversion of the current or previous period (after a period without a stop, the older code for up to 10 ns into the next period); low for 48 reference periods from the launch after reset or EN rising, and after a period without a stop |
 
-Code k holds for a stop between k x 312.5 ps and (k + 1) x 312.5 ps after REF, both at
-their 50 % crossing at the pins.
+Ideally, code k holds for a stop between k x 312.5 ps and (k + 1) x 312.5 ps after REF,
+both at their 50 % crossing at the pins. The datasheet gives the transfer's offset.
 
 ## Results
 
-Schematic figures (the drawn core is not yet in the sign-off configuration), ngspice 45 on
+Schematic figures (with the drawn core the converter does not lock and gives no right code,
+so the sign-off configuration simulates the schematic core), ngspice 45 on
 sky130A with trapezoidal integration and a 12.5 ps step cap. Rows marked A are from the
 clean-clone CI run (`make test`, `signoff run signoff/tdc.toml`) of 2026-12-23 at commit
 2242f39, which took 109.8 minutes on eight cores. In that run the convert and model
