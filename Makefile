@@ -28,6 +28,7 @@ unit: all
 	tclsh tests/test_noise.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_linearity.tcl
+	tclsh tests/test_lock_share.tcl
 	tclsh tests/run_logic.tcl
 
 signoff: all

@@ -7,6 +7,7 @@ set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts schedule.tcl]
 source [file join $root scripts bench_env.tcl]
+source [file join $root scripts lock_share.tcl]
 
 set bench [lindex $argv 0]
 if {$bench ni {convert settle model}} {
@@ -83,61 +84,6 @@ proc open_period {voltage} {
     return $period
 }
 set settled_after 15e-9
-
-# secant steps in frequency from two points, until the voltage moves by less than 5 mV; the
-# closed-loop run below takes out what is left
-set target [expr {$schedule::period / 8.0}]
-set open_runs {}
-open_period 0.7
-open_period 0.9
-for {set step 0} {$step < 3} {incr step} {
-    lassign [lindex $open_runs end-1] v0 p0
-    lassign [lindex $open_runs end] v1 p1
-    set estimate [meas::lock_voltage $v0 $p0 $v1 $p1 $target]
-    if {$estimate < 0.2 || $estimate > $::env(SIGNOFF_VDD) - 0.1} {
-        error "open-loop estimate $estimate V lies outside the control range"
-    }
-    if {$step > 0 && abs($estimate - $v1) < 5e-3} {
-        break
-    }
-    open_period [format %.5f $estimate]
-}
-set k8 [expr {abs(8 * ($p1 - $p0) / ($v1 - $v0))}]
-puts [format "open_loop_estimate_v = %.4f" $estimate]
-puts [format "k8_ns_per_v = %.3f" [expr {$k8 * 1e9}]]
-
-# closed loop from the estimate with a stop in every frame, frame by frame means of the
-# control voltage; while the last frame still moves by more than 0.5 mV the loop runs once
-# more from the geometric limit of its last three frames. Three passes at most: in the
-# clean-clone run of 2026-12-22 at commit 1c1265c six of the eight corners and seeds met the
-# exit at the second pass, and seed 5, cut off after two, started its convert run 3.97 mV
-# from its settled VCTRL
-set prelock_frames 6
-set prelock_passes 3
-set record_taps [expr {$bench in {convert model}}]
-set start $estimate
-for {set pass 0} {$pass < $prelock_passes} {incr pass} {
-    # 3 ns past the last frame, so that its crossing 64 is in the record
-    run prelock_$pass "closed loop from [format %.4f $start] V" [dict create vstart [format %.5f $start] \
-        tstop [format %.6e [expr {[schedule::ref_middle $prelock_frames] + 3e-9}]] \
-        record_taps $record_taps] [deck_body settle]
-    file rename -force settle.txt prelock_$pass.txt
-    set table [meas::read_table prelock_$pass.txt]
-    set means {}
-    for {set frame [expr {$prelock_frames - 3}]} {$frame < $prelock_frames} {incr frame} {
-        lappend means [meas::average [dict get $table time] [dict get $table vctrl] \
-            [schedule::ref_middle $frame] [schedule::ref_middle [expr {$frame + 1}]]]
-    }
-    lassign $means v1 v2 v3
-    set vlock [expr {($v2 + $v3) / 2.0}]
-    puts [format "prelock_%d: from %.4f V, last frames %.4f %.4f %.4f V" $pass $start $v1 $v2 $v3]
-    if {abs($v3 - $v2) < 0.5e-3} {
-        break
-    }
-    set start [meas::geometric_limit $v1 $v2 $v3]
-}
-puts [format "vlock_v = %.4f" $vlock]
-puts [format "lock_search_mv = %.2f" [expr {($vlock - $estimate) * 1e3}]]
 
 # the timed model's ring and logic timing from the last three frames of the last closed-loop
 # pass, where the loop has settled
@@ -242,11 +188,65 @@ proc arbiter_timing {vlock} {
     return [dict create sample_ps $samples arbiter_ps [dict get $figures arbiter_ps]]
 }
 
-# The logic sees every input 10 ps after its analog node crosses VDD/2 (the input bridges) and
-# drives its outputs 201.2345 ps after its registers change (d_cosim's delay); its registers
-# have no delay of their own in the co-simulation.
-set bridge_ps 10.0
-if {$record_taps} {
+# The lock search: open-loop secant steps, closed-loop passes, and the timed model's block
+# runs from the last pass and the arbiter run. It always records the taps and makes the
+# model's parameters, so that any of the three benches can run it for the others.
+proc lock_search {} {
+    global open_runs prelock_frames
+    # secant steps in frequency from two points, until the voltage moves by less than 5 mV; the
+    # closed-loop run below takes out what is left
+    set target [expr {$schedule::period / 8.0}]
+    set open_runs {}
+    open_period 0.7
+    open_period 0.9
+    for {set step 0} {$step < 3} {incr step} {
+        lassign [lindex $open_runs end-1] v0 p0
+        lassign [lindex $open_runs end] v1 p1
+        set estimate [meas::lock_voltage $v0 $p0 $v1 $p1 $target]
+        if {$estimate < 0.2 || $estimate > $::env(SIGNOFF_VDD) - 0.1} {
+            error "open-loop estimate $estimate V lies outside the control range"
+        }
+        if {$step > 0 && abs($estimate - $v1) < 5e-3} {
+            break
+        }
+        open_period [format %.5f $estimate]
+    }
+    set k8 [expr {abs(8 * ($p1 - $p0) / ($v1 - $v0))}]
+
+    # closed loop from the estimate with a stop in every frame, frame by frame means of the
+    # control voltage; while the last frame still moves by more than 0.5 mV the loop runs once
+    # more from the geometric limit of its last three frames. Three passes at most: in the
+    # clean-clone run of 2026-12-22 at commit 1c1265c six of the eight corners and seeds met the
+    # exit at the second pass, and seed 5, cut off after two, started its convert run 3.97 mV
+    # from its settled VCTRL
+    set prelock_frames 6
+    set prelock_passes 3
+    set start $estimate
+    for {set pass 0} {$pass < $prelock_passes} {incr pass} {
+        # 3 ns past the last frame, so that its crossing 64 is in the record
+        run prelock_$pass "closed loop from [format %.4f $start] V" [dict create vstart [format %.5f $start] \
+            tstop [format %.6e [expr {[schedule::ref_middle $prelock_frames] + 3e-9}]] \
+            record_taps 1] [deck_body settle]
+        file rename -force settle.txt prelock_$pass.txt
+        set table [meas::read_table prelock_$pass.txt]
+        set means {}
+        for {set frame [expr {$prelock_frames - 3}]} {$frame < $prelock_frames} {incr frame} {
+            lappend means [meas::average [dict get $table time] [dict get $table vctrl] \
+                [schedule::ref_middle $frame] [schedule::ref_middle [expr {$frame + 1}]]]
+        }
+        lassign $means v1 v2 v3
+        set vlock [expr {($v2 + $v3) / 2.0}]
+        puts [format "prelock_%d: from %.4f V, last frames %.4f %.4f %.4f V" $pass $start $v1 $v2 $v3]
+        if {abs($v3 - $v2) < 0.5e-3} {
+            break
+        }
+        set start [meas::geometric_limit $v1 $v2 $v3]
+    }
+
+    # The logic sees every input 10 ps after its analog node crosses VDD/2 (the input bridges) and
+    # drives its outputs 201.2345 ps after its registers change (d_cosim's delay); its registers
+    # have no delay of their own in the co-simulation.
+    set bridge_ps 10.0
     set model_parameters [model_timing $table [expr {$prelock_frames - 3}] [expr {$prelock_frames - 1}]]
     foreach key {stop_logic_ps ck_a_ps ck_b_ps ref_logic_ps} {
         dict set model_parameters $key [expr {[dict get $model_parameters $key] + $bridge_ps}]
@@ -256,10 +256,65 @@ if {$record_taps} {
     dict set model_parameters arbiter_ps [expr {[dict get $arbiters arbiter_ps] + $bridge_ps}]
     dict set model_parameters output_delay_ps 201.2345
     dict set model_parameters internal_delay_ps 0
-    dict for {key value} $model_parameters {
+    return [dict create vlock $vlock estimate $estimate k8 $k8 model_parameters $model_parameters]
+}
+
+# figures and notes of the search, printed by every job that uses it
+proc print_search {result} {
+    puts [format "open_loop_estimate_v = %.4f" [dict get $result estimate]]
+    puts [format "k8_ns_per_v = %.3f" [expr {[dict get $result k8] * 1e9}]]
+    puts [format "vlock_v = %.4f" [dict get $result vlock]]
+    puts [format "lock_search_mv = %.2f" [expr {([dict get $result vlock] - [dict get $result estimate]) * 1e3}]]
+    dict for {key value} [dict get $result model_parameters] {
         puts "note: model $key [lmap x $value {format %.2f $x}]"
     }
 }
+
+# the search's inputs for its key: every signoff variable but the job's own paths, and the
+# project's files that its decks and scripts read
+set variables {}
+foreach name [array names ::env SIGNOFF_*] {
+    if {$name ni {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}} {
+        dict set variables $name $::env($name)
+    }
+}
+set inputs [concat [glob [file join $root spice *.spice]] [glob [file join $root benches *.sp]] \
+    [glob [file join $root benches include *.inc]] [glob [file join $root scripts *.tcl]] \
+    [list [file join $root benches lock_run.tcl] [file join $root benches post arbiter_offset.tcl] \
+    [file join $root build tdc_logic]]]
+set who "$bench at $::env(SIGNOFF_CORNER)"
+if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+    append who ", seed $::env(SIGNOFF_SEED)"
+}
+set run_root [lock_share::run_root $dir]
+if {$run_root eq ""} {
+    set role alone
+} else {
+    set share [file join $run_root lock_share [lock_share::key $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
+        $inputs $variables]]
+    set role [expr {[lock_share::claim $share $who] ? "claim" : "wait"}]
+}
+if {$role eq "wait"} {
+    set channel [open [file join $share claim] r]
+    set owner [lindex [read $channel] 1]
+    close $channel
+    puts "note: lock search shared with $owner ($share)"
+    set search [lock_share::await $share]
+} else {
+    if {[catch {lock_search} search options]} {
+        if {$role eq "claim"} {
+            lock_share::fail $share $search
+        }
+        error $search [dict get $options -errorinfo]
+    }
+    if {$role eq "claim"} {
+        lock_share::publish $share $search
+        puts "note: lock search run here for the jobs of this corner and seed ($share)"
+    }
+}
+print_search $search
+set vlock [dict get $search vlock]
+set model_parameters [dict get $search model_parameters]
 
 # the bench from the locked voltage, or from 30 mV either side of it; the model bench has
 # no deck of its own

@@ -1,5 +1,5 @@
 startup, enable with the reference high and reset tied to enable
-.param tstop=1.4725u
+.param tstop=1.3095u
 .include $ROOT/benches/include/startup_stop.inc
 .include $ROOT/benches/include/startup_enable.inc
 .include $ROOT/benches/include/startup_reset.inc

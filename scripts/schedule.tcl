@@ -93,12 +93,12 @@ proc schedule::settle_end {} {
 }
 
 # start-up: enable (with reset tied to it) rises with the reference high, a stop in every frame
-# of a window that ends 1.42 us after the enable; a first code later than that is reported as
+# of a window that ends 1.26 us after the enable; a first code later than that is reported as
 # beyond the window and fails, although the limit is 2 us, to keep the bench inside its CPU
 # budget at eight corners and seeds
 namespace eval schedule {
     variable enable_frame 2
-    variable startup_frames 70
+    variable startup_frames 62
 }
 
 proc schedule::startup_enable {} {

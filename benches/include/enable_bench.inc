@@ -24,12 +24,19 @@ cl4 code4 0 5f
 cl5 code5 0 5f
 clv valid 0 5f
 
+* The transient has a 20 ps step cap, where the convert and settle benches keep 12.5 ps:
+* these benches judge a first valid code in whole reference periods and codes read at the
+* centres, not the re-injection step to a few ps. Against 12.5 ps, start-up at tt and ff_hot
+* gave the same first code (1056.5 ns, 1046.2 ns), the same code in every frame once the
+* codes come right (one wrong code of the acquisition at ff_hot read one higher) and VCTRL
+* within 1 mV, for 27 % to 29 % less CPU time (signoff sim runs of 2026-12-24;
+* doc/design_notes.rst, 'Run time').
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(vdd) v(en) v(xtdc.xana.nbias) v(xtdc.vctrl)
-tran 10p $&tstop 0 12.5p
+tran 10p $&tstop 0 20p
 rusage time
 let supply = v(vdd)
 let enable = v(en)
