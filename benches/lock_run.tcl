@@ -33,31 +33,11 @@ proc run_start {name title parameters body} {
     }
     puts $deck $body
     close $deck
-    return [open "|ngspice -b $name.sp >$name.log 2>$name.err" w]
-}
-
-# waits for the run, then fails on an error in its log or its standard error
-proc run_finish {name channel} {
-    set status [catch {close $channel} message]
-    set text ""
-    foreach path [list $name.log $name.err] {
-        set log [open $path r]
-        append text [read $log] \n
-        close $log
-    }
-    foreach line [split $text \n] {
-        if {[regexp {^Error|mismatched XSPICE|Timestep too small|simulation\(s\) aborted} $line]
-                && ![string match "*incomplete or empty netlist*" $line]} {
-            error "$name: $line"
-        }
-    }
-    if {$status != 0} {
-        error "$name: ngspice failed: $message"
-    }
+    return [bench_run_start $name]
 }
 
 proc run {name title parameters body} {
-    run_finish $name [run_start $name $title $parameters $body]
+    bench_run_finish $name [run_start $name $title $parameters $body]
 }
 
 # open loop: mean period of the free-running ring once its biases have settled
@@ -334,7 +314,7 @@ if {$bench eq "convert"} {
     }
     foreach {label channel} $channels {
         cd $label
-        run_finish settle $channel
+        bench_run_finish settle $channel
         cd $dir
         file rename -force $label/settle.txt settle_$label.txt
     }

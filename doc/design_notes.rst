@@ -782,6 +782,36 @@ code.
    174165a: the halves started 62 minutes in and ended after 12.7 minutes, and the
    three faults took 11.3 minutes after the spec part.
 
-The model bench, the converter's block runs for the model (one run of the arbiter search
-in each convert and model job) and a third closed-loop pass where the second does not
-settle add to the run, so the whole run stays above 240 CPU minutes.
+6. The convert, settle and model jobs of one corner or seed each began with the same lock
+   search (four open-loop runs, two or three closed-loop passes and the arbiter block run,
+   about 530 s of analysis time at tt under load, in signoff sim runs of 2026-12-24), so a
+   whole run made 24 searches. ``scripts/lock_share.tcl`` now lets the first of the three
+   jobs to start claim the search and publish its result inside the sign-off run's folder;
+   the other two wait for it. The result's key is an MD5 digest of the corner's variables,
+   the kit header, the netlist without its comment lines, and the project's decks, scripts
+   and logic image, so a planted fault's copy or another seed never takes it. The search
+   now always records the taps and makes the model's parameters, which settle did not
+   need before. At tt a model job that waited on another's search gave the same DNL, INL
+   and offset (0.125, 0.180 and -0.008 LSB) as the one that ran it (work run of
+   2026-12-24).
+7. The enable benches (startup and the two restart benches) judge a first valid code in
+   whole reference periods and codes at their centres, not the re-injection step, and
+   now run with a 20 ps step cap (12.5 ps before; convert and settle keep 12.5 ps). With
+   it, startup at tt and ff_hot gave the same first codes (1056.5 ns and 1046.2 ns), no
+   wrong valid code, the same code in every frame from lock on (one wrong code during the
+   acquisition at ff_hot read one higher) and VCTRL within 1 mV, in 1144 s and 1193 s of
+   analysis time against 1603 s and 1628 s; restart_ref_low and restart_ref_high gave the
+   same first codes (1046.5 ns and 1056.5 ns) and no wrong valid code (signoff sim runs of
+   2026-12-24, the 20 ps runs with the clean-clone CI run alongside).
+8. The start-up window ends 1.26 us after EN (62 frames with a stop, 1.42 us before). The
+   latest first valid code over the corners and seeds was 1097.1 ns (run A), and codes
+   at tt and ff_hot are right from about 430 ns after EN, so the window keeps at least
+   eight frames after the first valid code.
+
+What is left sets a floor. The locked rows need, at each of three corners and five seeds,
+the convert run (about 0.75 us), one lock search (about 0.3 us, open loop and closed),
+the two settle starts (2 x 0.65 us) and the start-up run (1.31 us), and the restart benches
+add 2.65 us at tt and the model fault three searches; at 0.7 s to 1.2 s of CPU a simulated
+ns with eight runs side by side, that is well above 240 CPU minutes, so
+``signoff_runtime`` stays open until a simulated ns costs less or the hold-off, which
+sets the start-up and restart windows, is shorter.

@@ -42,3 +42,28 @@ proc bench_deck_head {deck root title} {
     # output delay off every grid of the benches, see the note in benches/startup.sp
     puts $deck {.model tdc_logic_bridge_cosim d_cosim simulation="ivlng" sim_args=["tdc_logic"] delay=201.2345p}
 }
+
+# starts ngspice on the deck name.sp in the current folder, its log in name.log and name.err
+proc bench_run_start {name} {
+    return [open "|ngspice -b $name.sp >$name.log 2>$name.err" w]
+}
+
+# waits for a run of bench_run_start, then fails on an error in its log or its standard error
+proc bench_run_finish {name channel} {
+    set status [catch {close $channel} message]
+    set text ""
+    foreach path [list $name.log $name.err] {
+        set log [open $path r]
+        append text [read $log] \n
+        close $log
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^Error|mismatched XSPICE|Timestep too small|simulation\(s\) aborted} $line]
+                && ![string match "*incomplete or empty netlist*" $line]} {
+            error "$name: $line"
+        }
+    }
+    if {$status != 0} {
+        error "$name: ngspice failed: $message"
+    }
+}

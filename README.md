@@ -133,11 +133,15 @@ failure is listed in `signoff/pending`.
 ## Benches
 
 Every bench instantiates `tdc` (or one block with its real load) and runs one ngspice
-thread with fixed seeds. `convert` and `settle` are command benches
+thread with fixed seeds. `convert`, `settle` and `model` are command benches
 (`benches/lock_run.tcl`): open-loop runs of the free ring at 0.7 V and 0.9 V and up to
-three secant steps estimate the control voltage for 400 MHz, up to two closed-loop
-passes of six frames refine it, and the bench's deck then starts from it. Each run is
-its own ngspice process, because d_cosim does not survive a reset. Figures are computed
+three secant steps estimate the control voltage for 400 MHz, up to three closed-loop
+passes of six frames refine it, the model's block runs follow, and the bench's deck then
+starts from it. The three benches of one corner or seed share one such lock search: the
+first job to start runs it and the other two take its result
+(`scripts/lock_share.tcl`). Each run is its own ngspice process, because d_cosim does
+not survive a reset. The enable benches (startup and restart) cap the step at 20 ps,
+convert and settle at 12.5 ps (`doc/design_notes.rst`, 'Run time'). Figures are computed
 by the Tcl post scripts in `benches/post/` with the tested procedures of
 `scripts/measure.tcl`.
 
