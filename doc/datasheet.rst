@@ -98,7 +98,9 @@ Performance
 Figures are from the clean-clone sign-off run of 2026-12-23 at commit 2242f39 (``make
 test``, ngspice 45, trapezoidal integration with a 12.5 ps step cap), except those marked
 (B), which are from the run of 2026-12-22 at commit 1c1265c, and the mismatch figures
-marked (C), from the run of 2026-12-23 at commit 174165a. The analog blocks are
+marked (C), from the run of 2026-12-23 at commit 174165a, and the start-up figures marked
+(F), from the run of 2026-12-24 at commit 10944c8 (start-up at a 20 ps step cap in a
+1.26 us window; that run gave run A's convert, settle and model figures). The analog blocks are
 transistors and the ring core is its schematic with estimated wire loads; the extracted
 core is not yet in the converter's sign-off (see Known limits). Corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the mismatch column is five fixed
@@ -149,10 +151,10 @@ setup at the slow Liberty corner (see Known limits).
      - schematic
    * - Enable to first valid code
      - 2000 ns
-     - 1056.5 ns
-     - none in 1.42 us
-     - 1046.2 ns
-     - 1056.5 to 1097.1 ns
+     - 1056.5 ns (F)
+     - none in 1.26 us (F)
+     - 1046.2 ns (F)
+     - 1056.5 to 1097.1 ns (F)
      - schematic
    * - Bias settling within 2 %
      - 1000 ns

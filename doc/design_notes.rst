@@ -808,10 +808,27 @@ code.
    at tt and ff_hot are right from about 430 ns after EN, so the window keeps at least
    eight frames after the first valid code.
 
+9. signoff starts the benches of project rows only after every job of the locked rows has
+   started, so the two restart benches, which only project rows read, ran at the end of
+   every whole run with six of eight cores idle (12.7 minutes in run E). The startup bench
+   is now a command bench (``benches/enable_run.tcl``) that runs the two restart decks
+   beside its own start-up deck in its tt job without mismatch, each in its own folder with
+   its own post script, and prints their figures as ``restart_ref_low_*`` and
+   ``restart_ref_high_*``. On the records of the 20 ps runs of item 7 its posts gave the
+   same figures as the separate benches.
+
+The clean-clone CI run of 2026-12-24 at commit 10944c8, with items 6 to 9, took 75.9
+minutes on eight cores and 503.6 CPU minutes of user time (115.7 minutes and 712 CPU
+minutes in the clean-clone run of the session before at 596a683); its spec part took 61.9
+minutes against 97.7, and the three faults 13.2. Eight lock searches ran and sixteen jobs
+took their results. Its convert, settle and model figures are those of run A at every
+corner and seed, and its start-up figures those of run A but at ss_cold, where the
+shorter window holds 9 wrong valid codes against 17.
+
 What is left sets a floor. The locked rows need, at each of three corners and five seeds,
-the convert run (about 0.75 us), one lock search (about 0.3 us, open loop and closed),
-the two settle starts (2 x 0.65 us) and the start-up run (1.31 us), and the restart benches
-add 2.65 us at tt and the model fault three searches; at 0.7 s to 1.2 s of CPU a simulated
-ns with eight runs side by side, that is well above 240 CPU minutes, so
-``signoff_runtime`` stays open until a simulated ns costs less or the hold-off, which
-sets the start-up and restart windows, is shorter.
+the convert run (0.75 us), one lock search (about 0.4 us, open loop and closed), the two
+settle starts (2 x 0.65 us) and the start-up run (1.31 us), about 30 us in all; the
+restart decks add 2.65 us at tt and the model fault three searches. At about 0.7 s of CPU
+a simulated ns with eight runs side by side that is about 400 CPU minutes before the
+block benches, so ``signoff_runtime`` stays open until a simulated ns costs less or the
+hold-off, which sets the start-up and restart windows, is shorter.

@@ -364,8 +364,8 @@ sign-off benches of ``signoff/tdc.toml``.
    * - P5
      - startup with two starts, convert and settle came to about 420 CPU minutes.
      - medium
-     - The EN-cycled restart is its own bench at tt, and startup keeps one start with a
-       1.42 us window.
+     - The EN-cycled restart is its own pair of decks at tt, and startup keeps one start
+       with a 1.26 us window.
      - README, bench table
    * - R17
      - The benches' integration (gear, 20 ps step cap), chosen on open-loop periods, made
@@ -472,9 +472,10 @@ sign-off benches of ``signoff/tdc.toml``.
        22.3 minutes alone at its end, because signoff starts the benches of project rows
        after those of locked rows.
      - medium
-     - Split into ``restart_ref_low`` and ``restart_ref_high``, which run side by side;
-       the second start follows a ten-frame first one.
-     - ``restart_ref_low`` and ``restart_ref_high`` at tt, signoff sim of 2026-12-23
+     - Split into two decks, ``restart_ref_low`` and ``restart_ref_high`` (the second
+       start follows a ten-frame first one), which the startup job at tt runs beside its
+       own deck (``benches/enable_run.tcl``), inside the locked rows' phase.
+     - ``startup`` at tt
    * - R30
      - The converter's transfer offset moves from -0.30 LSB at ss_cold to +0.48 LSB at
        ff_hot (-0.01 LSB at tt), so at ff_hot the code centres lie 0.02 LSB from the model's

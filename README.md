@@ -46,7 +46,7 @@ both at their 50 % crossing at the pins. The datasheet gives the transfer's offs
 
 Schematic figures (with the drawn core the converter does not lock and gives no right code,
 so the sign-off configuration simulates the schematic core), ngspice 45 on
-sky130A with trapezoidal integration and a 12.5 ps step cap. Rows marked A are from the
+sky130A with trapezoidal integration and a 12.5 ps step cap (20 ps in the enable benches of run F). Rows marked A are from the
 clean-clone CI run (`make test`, `signoff run signoff/tdc.toml`) of 2026-12-23 at commit
 2242f39, which took 109.8 minutes on eight cores. In that run the convert and model
 benches stopped at seeds 2 and 5 on the frame start of their model block run (mended
@@ -57,7 +57,11 @@ earlier run; the mismatch figures marked C are from the clean-clone CI run at co
 were copied. Rows marked D are from `signoff sim` runs at tt of 2026-12-23 on the
 working tree that split the restart bench in two; the clean-clone CI run of 2026-12-23 at
 commit 381d0a8 (E), which took 86.8 minutes on eight cores, gave the same restart
-figures, and every row that it failed failed with the figure that this table gives. Corners are tt (1.8 V,
+figures, and every row that it failed failed with the figure that this table gives. Rows
+marked F are from the clean-clone CI run of 2026-12-24 at commit 10944c8, which took
+75.9 minutes on eight cores, with the start-up and restart benches at a 20 ps step cap and
+a 1.26 us start-up window; its convert, settle and model figures are those of run A, every row
+that it failed is listed in `signoff/pending`, and it caught the three planted faults. Corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 85 C); the mismatch column is five fixed
 seeds at tt. Rows that miss their limit are listed in `signoff/pending` with their figure.
 
@@ -73,10 +77,10 @@ seeds at tt. Rows that miss their limit are listed in `signoff/pending` with the
 | select margins, rise / fall (project rows) | at least 50 ps | 133.9 / 182.2 ps | -13.4 / 8.1 ps | 159.9 / 281.4 ps | -36.0 (seed 5) and 116.1 to 136.9 / 155.9 to 193.4 ps (C) | schematic, A |
 | lock search against the settled loop (project row) | within 3 mV | -0.76 mV | -2.70 mV | -0.53 mV | -1.06 to -0.64 mV (C) | schematic, A |
 | settle's starts from the settled voltage, above / below (project rows) | 27 to 33 mV | 29.2 / -30.8 mV | 24.7 / -44.0 mV | 29.6 / -30.4 mV | 28.9 to 30.2 / -31.0 to -29.8 mV | schematic, A |
-| enable to first valid code | at most 2000 ns | 1056.5 ns | none in the 1.42 us window | 1046.2 ns | 1056.5 to 1097.1 ns | schematic, A |
-| wrong codes with VALID high after enable (project row) | 0 | 0 | 17 | 0 | 0 to 1 (C) | schematic, A |
-| EN rising with REF low, RST_N high, wrong valid codes (project row, tt) | 0 | 0 (first code 1046.5 ns) | | | | schematic, D |
-| EN cycled with RST_N high, rising again with REF high, wrong valid codes (project row, tt) | 0 | 0 (first code 1056.5 ns after the second enable) | | | | schematic, D |
+| enable to first valid code | at most 2000 ns | 1056.5 ns | none in the 1.26 us window | 1046.2 ns | 1056.5 to 1097.1 ns | schematic, F |
+| wrong codes with VALID high after enable (project row) | 0 | 0 | 9 | 0 | 0 to 1 | schematic, F |
+| EN rising with REF low, RST_N high, wrong valid codes (project row, tt) | 0 | 0 (first code 1046.5 ns) | | | | schematic, F |
+| EN cycled with RST_N high, rising again with REF high, wrong valid codes (project row, tt) | 0 | 0 (first code 1056.5 ns after the second enable) | | | | schematic, F |
 | bias settling from EN and from a supply ramp | at most 1000 ns | 165.5 ns | 192.1 ns | 801.2 ns | 164.0 to 188.8 ns | schematic, B |
 | final bias current (project row, 2.5 to 10 uA) | | 4.88 uA | 3.80 uA | 6.95 uA | 4.65 to 5.07 uA | schematic, B |
 | pump buffer phase margin | at least 60 degrees | 87.5 degrees | 89.0 degrees | 86.3 degrees | | schematic, B |
@@ -147,34 +151,31 @@ by the Tcl post scripts in `benches/post/` with the tested procedures of
 
 | Bench | What it runs | Figures | Simulated time | ngspice analysis time of one job, tt / ss_cold |
 |---|---|---|---|---|
-| restart_ref_low | at tt, EN rising once with REF low and RST_N held high, a stop in every frame | valid_wrong, first_code_ns | 1.18 us | 10.9 min (E) / not run |
-| restart_ref_high | at tt, EN on for ten frames with REF low, off for three, on again with REF high, RST_N held high, a stop in every frame | valid_wrong, first_code_ns | 1.47 us | 12.7 min (E) / not run |
-| startup | EN and RST_N rising with REF high, a stop in every frame, 1.42 us window | first_code_ns, bias_ns, valid_wrong | 1.47 us | 24.3 / 24.1 min |
-| settle | lock search, then 30 frames from 30 mV above and from 30 mV below the locked VCTRL, a stop in every frame, the two starts side by side | cycles, sign_changes, start_above_mv, start_below_mv, a, a_max | about 1.7 us | 28.6 / 28.0 min (both starts) |
-| convert | lock search, 4 frames from the locked VCTRL, then one stop at each code centre, k = 33 n mod 64, two stops a frame, codes read 10 ns after each stop | codes_right, reinjection_step_ps, power_mw, code_latency_ns, lock_error_mv, select margins, phase steps | about 1.13 us | 19.3 / 19.8 min (with the model block runs) |
+| startup (`benches/enable_run.tcl`) | EN and RST_N rising with REF high, a stop in every frame, 1.26 us window; at tt without mismatch also, side by side, restart_ref_low (EN rising once with REF low, RST_N held high, 1.18 us) and restart_ref_high (EN on for ten frames with REF low, off for three, on again with REF high, RST_N held high, 1.47 us) | first_code_ns, bias_ns, valid_wrong, restart_ref_low_ and restart_ref_high_first_code_ns and _valid_wrong | 1.31 us (and 1.18 us and 1.47 us at tt) | 49.2 min with the restart decks (16.5 startup, 15.5 ref_low, 17.2 ref_high) / 15.1 min (F) |
+| settle | the shared lock search, then 30 frames from 30 mV above and from 30 mV below the locked VCTRL, a stop in every frame, the two starts side by side | cycles, sign_changes, start_above_mv, start_below_mv, a, a_max | 2 x 0.65 us, and the lock search where it runs it | 40.1 / 39.5 min, both starts (F) |
+| convert | the shared lock search, 4 frames from the locked VCTRL, then one stop at each code centre, k = 33 n mod 64, two stops a frame, codes read 10 ns after each stop | codes_right, reinjection_step_ps, power_mw, code_latency_ns, lock_error_mv, select margins, phase steps | 0.75 us, and the lock search of about 0.4 us where it runs it | 20.1 / 19.3 min, with the lock search that it ran for settle and model (F) |
 | bias_start | bias with its loads, from EN rising and from a supply ramp | settle_ns, bias_ua | 12.6 us of a small circuit | under 1 s / under 1 s |
-| cp_buffer | the pump's unity-gain buffer, loop broken in .ac, and its tracking with vtoi's currents switching | phase_margin_deg, tracking_mv | 3 x 100 ns | 6 / 6 s |
-| pump | the charge pump's source and sink over VCTRL, and UP and DN overlap | ratio_min, ratio_max, overlap_ps | short | 6 / 6 s |
-| ring_range | open-loop ring at the pump's lowest and highest VCTRL and at VDD, and the lock bracketed twice | f_low_mhz, f_high_mhz, f_vdd_mhz, vlock_headroom_v | 9 runs of 45 ns to 90 ns | 2.8 / 2.7 min |
-| powerdown | EN low with REF and STOP running, at ff_hot | idd_ua | 225 ns | 1.5 min at ff_hot |
-| model | lock search, then the block runs (the last closed-loop pass for the stage delays, the step and the logic clocks, and the arbiter search through the stop path), then the timed model swept 16 points to an LSB | dnl_lsb, inl_lsb, offset_lsb | lock search and 12 arbiter runs of 10 ns | 5.5 / 5.2 min |
-| jitter | lock search, then one stage's .noise at its switching point over the ring node's slew, 64 transitions | rms_lsb, stage_jitter_fs, poly_share_pct, bias_share_pct, rms_bound_lsb | 3 to 5 runs of 45 ns, DC sweeps, two noise sweeps | 1.4 / 1.8 min |
+| cp_buffer | the pump's unity-gain buffer, loop broken in .ac, and its tracking with vtoi's currents switching | phase_margin_deg, tracking_mv | 3 x 100 ns | 26 / 24 s (F) |
+| pump | the charge pump's source and sink over VCTRL, and UP and DN overlap | ratio_min, ratio_max, overlap_ps | short | 40 / 42 s (F) |
+| ring_range | open-loop ring at the pump's lowest and highest VCTRL and at VDD, and the lock bracketed twice | f_low_mhz, f_high_mhz, f_vdd_mhz, vlock_headroom_v | 9 runs of 45 ns to 90 ns | 12.3 / 12.3 min (F) |
+| powerdown | EN low with REF and STOP running, at ff_hot | idd_ua | 225 ns | 57 s at ff_hot (F) |
+| model | the shared lock search and its block runs (the last closed-loop pass for the stage delays, the step and the logic clocks, and the arbiter search through the stop path), then the timed model swept 16 points to an LSB | dnl_lsb, inl_lsb, offset_lsb | none of its own where the convert or settle job of its corner or seed ran the search | no ngspice run of its own (F) |
+| jitter | lock search, then one stage's .noise at its switching point over the ring node's slew, 64 transitions | rms_lsb, stage_jitter_fs, poly_share_pct, bias_share_pct, rms_bound_lsb | 3 to 5 runs of 45 ns, DC sweeps, two noise sweeps | 5.0 / 6.2 min (F) |
 | logic | the real-number model and the logic in Icarus, 14 delay cases, 538 stops each | failures, latency_ns | 11 us a case | about 12 s for all cases |
 | logic_reset | reset with the other pins unknown, released from EN and from RST_N, slow and fast | unknown_outputs | 1.2 us a run | under 1 s |
 | flow | `rtl/tdc_logic.sv` through the stock OpenROAD flow on sky130hd, then OpenSTA at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, derate_pct, route_violations | | about 2.5 CPU min |
 | core_ring (`signoff/mdll_core.toml`) | the extracted core running free at VCTRL = VDD - 0.4 V with vtoi, bias, the idle pump and the arbiters | f_high_mhz, step_spread_ps | 45 ns | seconds |
 
 Times are the sum, over a job's ngspice runs, of the 'Total analysis time' that each run
-prints (`rusage time`) in the clean-clone CI run of 2026-12-23 at commit 2242f39 (A),
-which took 109.8 minutes on eight cores and about 570 CPU minutes by these figures, over
-the budget of 240 (signoff_runtime in `signoff/pending`). ngspice's figure follows elapsed
-time, and the settle jobs run their two starts side by side, so with sixteen processes on
-eight cores the figures of that phase overstate CPU time by up to a half. The restart
-figures are from run E. In run E the spec part took 74.9 minutes; its analysis times
-add up to 690 minutes, again overstated by the jobs that shared cores (ring_range and
-jitter, which ran alongside the converter benches there, show 11 to 12 and 5 to 6
-minutes against 2.8 and 1.4 minutes in run A). The converter benches cost about 0.7 s of CPU a simulated ns at eight processes on
-eight cores (923 devices, trapezoidal integration with a 12.5 ps step cap).
+prints (`rusage time`) in the clean-clone CI run of 2026-12-24 at commit 10944c8 (F),
+which took 75.9 minutes on eight cores (61.9 for the spec part, 13.2 for the three
+planted faults) and 503.6 CPU minutes of user time, over the budget of 240
+(signoff_runtime in `signoff/pending`). ngspice's figure follows elapsed time: the
+settle jobs run their two starts side by side, so that phase had sixteen processes on
+eight cores, and ring_range and jitter ran alongside the start-up jobs, so these figures
+overstate CPU time, and their sum (about 710 minutes) exceeds the user time. The
+converter benches cost about 0.7 s of CPU a simulated ns at eight processes on eight
+cores (923 devices, trapezoidal integration with a 12.5 ps step cap).
 
 ## Documents
 
