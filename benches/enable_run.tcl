@@ -33,31 +33,8 @@ proc enable_deck {folder name} {
     close $deck
 }
 
-# figures of a post script run on the record in folder, as a dict
-proc post_figures {folder script args} {
-    global root
-    set saved $::env(SIGNOFF_DIR)
-    set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $root benches post $script] {*}$args} output]
-    set ::env(SIGNOFF_DIR) $saved
-    if {$status != 0} {
-        error "$script $args: $output"
-    }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        } elseif {[string match "note: *" $line]} {
-            puts $line
-        } elseif {[string trim $line] ne ""} {
-            error "$script $args: unparsed line '$line'"
-        }
-    }
-    return $figures
-}
-
 set runs [list startup .]
-if {$::env(SIGNOFF_CORNER) eq "tt" && (![info exists ::env(SIGNOFF_SEED)] || $::env(SIGNOFF_SEED) eq "")} {
+if {$::env(SIGNOFF_CORNER) eq "tt" && [bench_seed] eq ""} {
     lappend runs restart_ref_low restart_ref_low restart_ref_high restart_ref_high
 }
 set channels {}
@@ -74,12 +51,12 @@ foreach {name folder channel} $channels {
     cd $dir
 }
 
-dict for {name value} [post_figures $dir startup.tcl] {
+dict for {name value} [bench_post_figures $root $dir startup.tcl] {
     puts "$name = $value"
 }
 foreach {case folder} {ref_low restart_ref_low ref_high restart_ref_high} {
     if {[dict exists $runs restart_$case]} {
-        dict for {name value} [post_figures [file join $dir $folder] restart.tcl $case] {
+        dict for {name value} [bench_post_figures $root [file join $dir $folder] restart.tcl $case] {
             puts "restart_${case}_$name = $value"
         }
     }

@@ -142,19 +142,7 @@ proc arbiter_timing {vlock} {
     if {$status != 0} {
         error "arbiter run: ngspice failed: $message"
     }
-    set env_dir $::env(SIGNOFF_DIR)
-    set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $root benches post arbiter_offset.tcl]} output]
-    set ::env(SIGNOFF_DIR) $env_dir
-    if {$status != 0} {
-        error "arbiter run: post failed: $output"
-    }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
+    set figures [bench_post_figures $root $folder arbiter_offset.tcl]
     set samples {}
     for {set k 0} {$k < 8} {incr k} {
         if {![dict exists $figures sample_ps_$k]} {
@@ -263,8 +251,8 @@ set inputs [concat [glob [file join $root spice *.spice]] [glob [file join $root
     [list [file join $root benches lock_run.tcl] [file join $root benches post arbiter_offset.tcl] \
     [file join $root build tdc_logic]]]
 set who "$bench at $::env(SIGNOFF_CORNER)"
-if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
-    append who ", seed $::env(SIGNOFF_SEED)"
+if {[bench_seed] ne ""} {
+    append who ", seed [bench_seed]"
 }
 set run_root [lock_share::run_root $dir]
 if {$run_root eq ""} {
@@ -275,10 +263,7 @@ if {$run_root eq ""} {
     set role [expr {[lock_share::claim $share $who] ? "claim" : "wait"}]
 }
 if {$role eq "wait"} {
-    set channel [open [file join $share claim] r]
-    set owner [lindex [read $channel] 1]
-    close $channel
-    puts "note: lock search shared with $owner ($share)"
+    puts "note: lock search shared with [lindex [lock_share::owner $share] 1] ($share)"
     set search [lock_share::await $share]
 } else {
     if {[catch {lock_search} search options]} {

@@ -67,3 +67,34 @@ proc bench_run_finish {name channel} {
         error "$name: ngspice failed: $message"
     }
 }
+
+# figures that a post script of benches/post prints for the record in folder, as a dict; its
+# notes are passed on, and any other line fails
+proc bench_post_figures {root folder script args} {
+    set saved $::env(SIGNOFF_DIR)
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root benches post $script] {*}$args} output]
+    set ::env(SIGNOFF_DIR) $saved
+    if {$status != 0} {
+        error "$script $args: $output"
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        } elseif {[string match "note: *" $line]} {
+            puts $line
+        } elseif {[string trim $line] ne ""} {
+            error "$script $args: unparsed line '$line'"
+        }
+    }
+    return $figures
+}
+
+# the job's mismatch seed, empty at a corner without mismatch
+proc bench_seed {} {
+    if {[info exists ::env(SIGNOFF_SEED)]} {
+        return $::env(SIGNOFF_SEED)
+    }
+    return ""
+}

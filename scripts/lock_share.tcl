@@ -88,12 +88,22 @@ proc lock_share::fail {folder message} {
     write_atomic [file join $folder failed] $message
 }
 
+# the claim's process and job, as {pid who}; fails on a garbled claim
+proc lock_share::owner {folder} {
+    set channel [open [file join $folder claim] r]
+    set claim [read $channel]
+    close $channel
+    if {[catch {lassign $claim owner who}] || ![string is integer -strict $owner]} {
+        error "lock share: garbled claim in $folder"
+    }
+    return [list $owner $who]
+}
+
 # waits for the claimant's result; fails when the claimant failed, when its process is gone
 # with nothing published, or after the polls run out
 proc lock_share::await {folder} {
     variable polls
     variable poll_ms
-    set claim [file join $folder claim]
     for {set poll 0} {$poll < $polls} {incr poll} {
         if {[file exists [file join $folder result]]} {
             set channel [open [file join $folder result] r]
@@ -110,12 +120,7 @@ proc lock_share::await {folder} {
             close $channel
             error "lock share: the claiming job failed: $message"
         }
-        set channel [open $claim r]
-        lassign [read $channel] owner who
-        close $channel
-        if {![string is integer -strict $owner]} {
-            error "lock share: garbled claim in $folder"
-        }
+        lassign [owner $folder] owner who
         if {![file exists /proc/$owner]} {
             # the result may have landed between the two looks
             if {[file exists [file join $folder result]] || [file exists [file join $folder failed]]} {

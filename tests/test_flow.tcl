@@ -7,8 +7,7 @@ set cases tests/cases/flow
 set scratch build/flow/test
 file delete -force $scratch
 file mkdir $scratch
-set passed 0
-set failed 0
+source tests/harness.tcl
 
 proc check {name got want} {
     if {$got eq $want || ([string is double -strict $got] && [string is double -strict $want]
@@ -17,15 +16,6 @@ proc check {name got want} {
     } else {
         incr ::failed
         puts "FAIL $name: got '$got', expected '$want'"
-    }
-}
-
-proc refused {name script pattern} {
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: not refused as '$pattern' ($message)"
     }
 }
 
